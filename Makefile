@@ -1,0 +1,48 @@
+# globalsearch: netlists and bench stimuli, built from source into build/
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+NETLIST_DIR := $(BUILD)/xschem
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
+STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc
+CASES := $(wildcard tests/cases/*.txt)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists stimuli unit signoff test clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+# xschem keeps its state in HOME/.xschem, so it gets a private HOME under build/
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETLIST_DIR) $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $< > $(BUILD)/xschem_$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(BUILD)/xschem_$*.log; rm -f $@; exit 1; }
+	@! grep -E -i 'symbol not found|error' $(BUILD)/xschem_$*.log || { rm -f $@; exit 1; }
+
+$(BUILD)/stimulus/%.inc: benches/stimulus.py model/ternary.py $(CASES)
+	$(PYTHON) benches/stimulus.py $* $(BUILD)/stimulus/$*
+
+unit:
+	$(PYTHON) -m unittest discover -s tests/unit -t . -v
+
+# every configuration whole; the last line of each run is its verdict, and
+# signoff exits non-zero on SIGNOFF FAIL or ERROR
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,173 @@
+"""Search and read results of a macro run against the model's expectations,
+with the delay, cut-off margin and match-line level of each search."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves as w  # noqa: E402
+
+ROWS = 16
+SAMPLE_BEFORE_EDGE_NS = 0.2
+NS = 1e-9
+
+
+def cut_times(waves, vdd, start, stop):
+    """Earlier and later of the CUT fall and CUT_N rise through VDD/2 at the
+    match_sense pins. Isolation needs both devices of the gate off, so the
+    margin ends at the earlier and the match level is held to the later."""
+    time = w.vector(waves, "time")
+    fall = w.crossing(time, w.vector(waves, "cut"), vdd / 2, "fall", start, stop)
+    rise = w.crossing(time, w.vector(waves, "cut_n"), vdd / 2, "rise", start, stop)
+    if fall is None or rise is None:
+        return None, None
+    return min(fall, rise), max(fall, rise)
+
+
+def evaluate(schedule, waves, vdd, trip_v=None, select=None):
+    """Errors over every operation, or those that select(operation) accepts;
+    op_errors holds the wrong outputs of each search and read by index."""
+    time = w.vector(waves, "time")
+    clock = w.vector(waves, "clk")
+    period = schedule["period_ns"] * NS
+    result = {"errors": 0, "read_errors": 0, "searches": 0, "reads": 0,
+              "delay_ns": None, "margin_ps": None, "match_ml_v": None, "misses": [], "op_errors": {}}
+
+    for index, operation in enumerate(schedule["operations"]):
+        if select is not None and not select(operation):
+            continue
+        if operation["kind"] not in ("search", "read"):
+            continue
+        errors_before = result["errors"] + result["read_errors"]
+        edge = operation["edge_ns"] * NS
+        sample = edge + period - SAMPLE_BEFORE_EDGE_NS * NS
+        kind = operation["kind"]
+
+        if kind == "read":
+            result["reads"] += 1
+            for column, (q, qm) in enumerate(operation["data"]):
+                got = (w.value_at(time, w.vector(waves, f"q{column}"), sample) > vdd / 2,
+                       w.value_at(time, w.vector(waves, f"qm{column}"), sample) > vdd / 2)
+                if got != (bool(q), bool(qm)):
+                    result["read_errors"] += 1
+                    result["misses"].append(f"read {index} row {operation['row']} column {column}: "
+                                            f"Q QM {int(got[0])}{int(got[1])}, expected {q}{qm}")
+            result["op_errors"][index] = result["read_errors"] + result["errors"] - errors_before
+            continue
+
+        result["searches"] += 1
+        for row in range(ROWS):
+            got = w.value_at(time, w.vector(waves, f"match{row}"), sample) > vdd / 2
+            if got != bool(operation["match"][row]):
+                result["errors"] += 1
+                result["misses"].append(f"search {index} ({operation['tag']}) row {row}: "
+                                        f"MATCH {int(got)}, expected {operation['match'][row]}")
+        result["op_errors"][index] = result["errors"] + result["read_errors"] - errors_before
+
+        clock_edge = w.crossing(time, clock, vdd / 2, "rise", edge - 0.5 * NS, edge + 0.5 * NS)
+        if clock_edge is None:
+            raise ValueError(f"search {index}: no clock edge")
+        early, late = cut_times(waves, vdd, clock_edge, clock_edge + period)
+
+        # delay: last MATCH settled within 10% of its final level, never before the cut-off
+        if early is not None:
+            last = late
+            for row in range(ROWS):
+                values = w.vector(waves, f"match{row}")
+                final = vdd if operation["match"][row] else 0.0
+                done = w.settled(time, values, final, 0.1 * vdd, clock_edge, sample)
+                last = max(last, done if done is not None else sample)
+            delay = (last - clock_edge) / NS
+            result["delay_ns"] = delay if result["delay_ns"] is None else max(result["delay_ns"], delay)
+
+        # margin and match level where the search has a single-trit mismatch
+        if trip_v is None or "sn0" not in waves:
+            continue
+        singles = [r for r in range(ROWS) if operation["mismatches"][r] == 1]
+        fulls = [r for r in range(ROWS) if operation["match"][r]]
+        if not singles:
+            continue
+        if early is None:
+            margin = -period / NS * 1e3
+        else:
+            slowest = clock_edge
+            for row in singles:
+                crossed = w.crossing(time, w.vector(waves, f"sn{row}"), trip_v, "fall", clock_edge, sample)
+                if crossed is None:
+                    crossed = w.crossing(time, w.vector(waves, f"ml{row}"), trip_v, "fall", clock_edge, sample)
+                slowest = max(slowest, crossed if crossed is not None else sample)
+            margin = (early - slowest) / NS * 1e3
+        result["margin_ps"] = margin if result["margin_ps"] is None else min(result["margin_ps"], margin)
+        stop = late if late is not None else sample
+        for row in fulls:
+            level = w.minimum(time, w.vector(waves, f"ml{row}"), clock_edge, stop)
+            result["match_ml_v"] = level if result["match_ml_v"] is None else min(result["match_ml_v"], level)
+    return result
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}" if value is not None else f"{name} = nan")
+
+
+TRIP_DECK = """* sense inverter trip point
+{header}
+.include {cells}
+.param vdd={vdd}
+.temp {temp}
+Xtrip ML VDD 0 VDD 0 MISS VDD 0 match_sense
+VDD VDD 0 {vdd}
+Vml ML 0 0
+.control
+dc Vml 0 {vdd} 1m
+meas dc trip when v(miss)={half} cross=1
+print trip
+.endc
+.end
+"""
+
+
+def trip_point(run_dir, header, cells, vdd, temp):
+    """DC input level where a match_sense inverter's output crosses VDD/2,
+    from a deck of that cell alone with the run's models."""
+    models = [line for line in header.splitlines()
+              if not re.match(r"\s*\.(param|temp|include\s+cells)", line, re.I)]
+    deck = Path(run_dir) / "trip.sp"
+    deck.write_text(TRIP_DECK.format(header="\n".join(models), cells=cells, vdd=vdd, temp=temp, half=vdd / 2))
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True).stdout
+    found = re.findall(r"^trip\s*=\s*(\S+)", output, re.M)
+    if not found:
+        raise ValueError("no trip point from the sense inverter deck")
+    return float(found[-1])
+
+
+def main():
+    schedule_path, = sys.argv[1:]
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    schedule = json.loads(Path(schedule_path).read_text())
+    waves = w.load(run / "waves.txt")
+    trip = None
+    if "sn0" in waves:
+        header = (run / "run.sp").read_text().split(".include cells.spice")[0]
+        trip = trip_point(run, header, run / "cells.spice", vdd, float(os.environ["SIGNOFF_TEMP"]))
+    result = evaluate(schedule, waves, vdd, trip)
+    for line in result["misses"]:
+        print("miss:", line)
+    if result["searches"]:
+        figure("errors", result["errors"])
+    if result["reads"]:
+        figure("read_errors", result["read_errors"])
+    if trip is not None:
+        figure("trip_v", trip)
+        figure("margin_ps", result["margin_ps"])
+        figure("match_ml_v", result["match_ml_v"])
+    else:
+        figure("delay_ns", result["delay_ns"])
+
+
+if __name__ == "__main__":
+    main()

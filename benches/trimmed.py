@@ -1,0 +1,48 @@
+"""Trim search at the production condition, then the whole pattern at the
+chosen code at the corner's own supply and temperature."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro_run as m  # noqa: E402
+import stimulus  # noqa: E402
+
+NAMES = ("errors", "read_errors", "margin_ps", "match_ml_v", "delay_ns")
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    condition = m.corner()
+    core = m.Session(run_dir, [("trim", stimulus.trim_sweep()), ("window", stimulus.window_fills(code=None))])
+    try:
+        passing, chosen, clipped, _ = m.trim_search(core)
+        m.report(passing, chosen, clipped)
+        if chosen is not None:
+            window = core.run("window", condition, code=chosen).evaluate()
+    finally:
+        core.close()
+    if chosen is None:
+        for name in NAMES:
+            m.figure(name, None)
+        return
+
+    # the corners carry no mismatch, so the whole macro can be a session of its own
+    macro = m.Session(run_dir, [("pattern", stimulus.whole_pattern(code=None))])
+    try:
+        pattern = macro.run("pattern", condition, code=chosen).evaluate()
+    finally:
+        macro.close()
+    for line in window["misses"] + pattern["misses"]:
+        print("miss:", line)
+    m.figure("errors", window["errors"] + pattern["errors"])
+    m.figure("read_errors", pattern["read_errors"])
+    m.figure("margin_ps", window["margin_ps"])
+    m.figure("match_ml_v", window["match_ml_v"])
+    delays = [d for d in (window["delay_ns"], pattern["delay_ns"]) if d is not None]
+    m.figure("delay_ns", max(delays) if len(delays) == 2 else None)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each note is a design failure met while building the first whole circuit, with
+its cause and its fix. Figures are from the schematic at tt unless a corner is
+named, from the block's own bench run with ``signoff sim``.
+
+Cell and match sensing
+----------------------
+
+Sense inverter trip too low
+   A plain lv inverter with a wide PMOS topped out near 0.65 VDD, which is
+   below the knee at the fast corners. The pull-down is now an hv NMOS
+   (W 0.3u, L 1u), whose higher threshold puts the DC trip at 0.82 V at tt,
+   0.70 V at ss_cold and 1.00 V at ff_hot (cell and row benches).
+
+Sense stage slow at the cold corners
+   At ss_cold the match line reaches the trip point 0.33 ns after the key, but
+   MISS rises only about 1.0 ns after it. The trip sits where the PMOS is
+   barely on, so the sense node must fall to about 0.5 V before MISS moves.
+   Wider cut-off and compare devices and a skewed inverter with two buffers
+   did not help (the buffered version was slower, 525 ps at tt). The single
+   stage stays, because the replica has the same stage and the margin tracks,
+   but it costs search delay. Open.
+
+Stored 1 loses more to coupling than planned
+   When its own bit line and then the match line fall, the compare device's
+   channel pulls Sb1 down by 0.16 to 0.2 V, where about 0.1 V was budgeted.
+   At ss_cold the stored 1 is 0.84 V during a key-0 search, exactly Vth + 0.3 V
+   before any leakage. The MIM capacitor stays at 2.5 fF for now. Open.
+
+Precharge lifts a stored 1 in the bench
+   After a write over different data the floating match line is pulled down,
+   and precharging it lifts the stored 1 by about 0.04 V. The cell and row
+   benches now write the 1 over an X, so they keep the lowest stored level,
+   which is also the level the replica holds.
+
+Drivers, decoder and read path
+------------------------------
+
+Internal nets shorted to ports
+   Nets named ``d``, ``m`` and ``a0`` joined the ports ``D``, ``M`` and ``A0``,
+   because SPICE ignores case. The internal nets were renamed.
+
+Flops would not capture
+   The master keeper beat the NOR2 that drives the flop input. The keepers
+   were made longer (L 0.6u) and the input gates stronger.
+
+Wrong line discharged after a key change
+   The key flops settle about 150 ps after the clock edge at tt (about 300 ps
+   at ss), after SE arrives, so the old key opened a line for a moment. The
+   pull-down gate now takes the slave output together with the master's copy,
+   which has settled at the edge. The write stage had the same race and the
+   same fix.
+
+Write turn-off slow at ss
+   The final inverters of the write stage were upsized.
+
+Wordline slow in both directions
+   The first level shifter gave a wordline rise of 703 ps and a fall of
+   403 ps at tt, so the wordline did not reach 0.9 VWL inside the write pulse.
+   The hv NMOS gives only about 53 uA/um with VDD on its gate. A cross-coupled
+   shifter with current-limited pull-ups and one output inverter now rises in
+   343 ps, but falls in 502 ps at tt (714 ps at ss_cold), so the write cycle
+   was lengthened in the control (see below). The fall is still open.
+
+Macro too slow to simulate
+   The first assembly held about 4,750 MOS devices and took about 65 s of CPU
+   per 5 ns cycle at tt, because each PSP device costs about 7 us per Newton
+   iteration. The column driver (102 devices), sense amplifier (44), wordline
+   driver (32), decoder (148), match latch (16) and control (200) were slimmed
+   to 47, 31, 23, 98, 10 and 186 devices, and the relative tolerance went
+   from 1e-4 to 1e-3, which halved the time points.
+
+Control and trim
+----------------
+
+Duplicate device names
+   ngspice stopped with "device already exists" because a gate and an
+   inverter both produced the same device name. Gate devices now carry an
+   underscore in their names.
+
+Inverted phase taps
+   The tap delay stage had three inversions, so every tap was inverted. It now
+   has two.
+
+WE pulse at the start of a search after a write
+   The operation flop settles about 150 ps after the internal clock, so the
+   write window opened briefly in the next cycle. Windows that close before
+   the falling edge now take the master latch, which holds the new operation
+   from the rising edge.
+
+Backstop too weak
+   Three 0.6u devices pulled CUT only part way down, so the latches never
+   opened in a backstop cycle. The backstop branch is now 2.5u.
+
+No replica rewrite after a backstop
+   RWP was held off until evaluate ended, and after a backstop it never came.
+   RWP now ends at the last tap in every cycle.
+
+Control fails at ss_cold
+   The long-channel delay chain is about 1.5 times slower at ss_cold, so RWP
+   ended at 4.9 ns, the backstop came at 3.5 ns and CUT fell 146 ps after DONE.
+   The taps were shortened and merged into three stages, RWP became
+   NOR(tap_a, tap_b, evaluate), DONE moved to the device nearest CUT, and the
+   CUT pull-down now holds until the evaluate phase ends. The control bench
+   then passed at tt, ss_cold (0 C and 85 C), ff_hot, sf_cold and fs_hot.
+
+Match latch lost the backstop cycle
+   CUT rose again as soon as the evaluate latch reset, so the latch saw a very
+   short pulse. Fixed by the CUT hold above.
+
+Lines released while the wordline was still high
+   The wordline falls 502 ps (tt) to 714 ps (ss_cold) after WEP, but WE and
+   PRE_N fell about 490 ps after it, so a bit line could be precharged through
+   a write device that was still on. A later tap now ends WE and PRE_N in
+   write cycles only, at least 880 ps after WEP at every corner (control
+   bench).
+
+Trim delay above its budget at ss_cold
+   The trim delay alone at code 111 is 1.27 ns at ss_cold, against 0.75 ns for
+   the replica inverter, guard, trim and CUT buffer together. About 40 ps of
+   the fixed part comes from IN kicking the ramp node through the gate
+   overlap. Open.
+
+Assembly
+--------
+
+Supplies lost beyond the hundredth port
+   The first search_core and tcam_array had VDD near the end of port lists of
+   over 100 nodes, and every device inside sat at 0 V. ngspice had replaced
+   the port by the parameter ``vdd`` (``listing expand`` shows ``{vdd}`` as the
+   node). A 100-port test subcircuit shows the same. The supplies now come
+   first in both port lists.

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -20 -60 60 {}
+L 4 60 -20 60 60 {}
+T {@symname} -50 -45 0 0 0.25 0.25 {}
+T {@name} -50 65 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=BIT dir=inout}
+L 7 -80 0 -60 0 {}
+T {BIT} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=NBIT dir=inout}
+L 7 -80 20 -60 20 {}
+T {NBIT} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=WL dir=in}
+L 7 -80 40 -60 40 {}
+T {WL} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=ML dir=inout}
+L 7 60 0 80 0 {}
+T {ML} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
+L 7 60 20 80 20 {}
+T {VSS} 55 14 0 1 0.15 0.15 {}
