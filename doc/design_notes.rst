@@ -132,3 +132,45 @@ Supplies lost beyond the hundredth port
    the port by the parameter ``vdd`` (``listing expand`` shows ``{vdd}`` as the
    node). A 100-port test subcircuit shows the same. The supplies now come
    first in both port lists.
+
+Match latch lost a captured match
+   The first compact latch wrote a match through two PMOS devices fed from
+   PRE_N. In the macro PRE_N falls about 350 ps after CUT while CUT is still
+   low, so the same stack pulled MATCH back down and a match read as a miss
+   (cutoff bench). The stack is now fed from VDD through a third PMOS driven
+   by an inverted PRE_N, so it can only pull MATCH up while PRE_N is high.
+
+WEP too weak for 17 wordline drivers
+   WEP reached only 0.55 V in the macro, so no wordline rose and nothing was
+   written. Its driver (0.6/1.2u) had been sized for 40 fF, but the 17
+   wordline driver inputs and the wire come to about 220 fF. The WEP and REP
+   gates and drivers were upsized (WEP 4/8u, REP 3/6u).
+
+Operating point of the whole macro fails
+   With the latches and the level shifters, the DC operating point of the
+   macro did not converge (gmin and source stepping failed). Every macro
+   deck now starts from zero with ``uic`` and spends its first cycle idle,
+   which also leaves every storage node at X, the power-up state.
+
+Trip point read from the wrong sense direction
+   A dc sweep of the whole macro for the sense inverter's trip point took
+   minutes and spoiled the operating point after it, and a slow ramp on a
+   copy gave 0.73 to 0.98 V depending on its direction, because the high-trip
+   inverter answers slowly near its trip. The trip point is now a dc sweep
+   of one match_sense in a deck of its own with the run's models (0.82 V at
+   tt).
+
+Full-match row collapses before the cut-off
+   With the spread fill (a full-match row, a single-trit mismatch and 14 rows
+   mismatching in eight trits) the eight-trit rows drain the floating lines,
+   and the full-match row's match line falls through 0.8 V about 1.1 ns after
+   the clock edge at tt. The single-trit row crosses the trip point at about
+   0.95 ns, the replica fires at about 1.3 ns and CUT falls at about 2.1 ns
+   with the default code, so no code can cut off in time (cutoff bench:
+   window_errors_default 1, match_level_default 0.0 V). The replica's own
+   sense inverter adds about 0.35 ns after its match line crosses the trip
+   point, and the trim delay is at least 463 ps at code 000 including the
+   guard, against the 150 ps guard plus a small fixed part of the plan. The
+   window between the slowest single-trit trip and the earliest droop is
+   only about 0.2 ns at tt. Open: it needs a faster replica detector and
+   trim path, or a cell and line design with a wider window.
