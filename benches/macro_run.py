@@ -5,7 +5,6 @@ The session keeps its mismatch sample across alterparam and reset, so the
 code chosen at the production condition is the one held at the corner.
 """
 
-import json
 import os
 import re
 import subprocess
@@ -173,7 +172,3 @@ def report(passing, chosen, clipped):
 
 def figure(name, value):
     outputs.figure(name, value)
-
-
-def save_misses(run_dir, result, name):
-    Path(run_dir, f"misses_{name}.json").write_text(json.dumps(result["misses"], indent=1))

@@ -174,3 +174,22 @@ Full-match row collapses before the cut-off
    window between the slowest single-trit trip and the earliest droop is
    only about 0.2 ns at tt. Open: it needs a faster replica detector and
    trim path, or a cell and line design with a wider window.
+
+Read path returns X
+   In the search bench at tt, 175 of the 272 trits read back wrong, mostly as
+   Q = 0, QM = 1 where a 1 or 0 is stored, so the selected row did not
+   discharge its lines before SAE. The readout block bench passes with lines
+   driven from sources, so the fault is in the assembly (read select, match
+   line release or sense timing). The cause is not traced yet. Open.
+
+Energy per search over budget
+   The search bench gives 9.0 pJ per search at tt against 3.5 pJ. With most
+   full-match rows drooping, nearly every match line and many search lines
+   swing fully in each search. Not broken down by supply branch yet. Open.
+
+Sign-off run too long
+   ``.ci/run`` in a fresh clone took 72 min wall and 514 CPU-min on 8 cores,
+   against 60 min. The 20 mismatch samples of the margin bench each run a
+   trim search of about 18 min, and the trimmed bench runs seven more. The
+   trim searches found no passing code at any corner (spread fill), so no
+   macro run at a chosen code was made. Open.

@@ -48,13 +48,13 @@ it; `signoff sim signoff/globalsearch.toml BENCH --corner tt` repeats it.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| search_default | 0 wrong outputs | 18 of 256 | `signoff sim ... search` | missed |
+| search_default | 0 wrong outputs | 18 of 288 | `signoff sim ... search` | missed |
 | energy | at most 3.5 pJ | 9.0 pJ | `signoff sim ... search` | missed |
 | margin_default | at least 150 ps | 1054 ps | `signoff sim ... cutoff` | met |
 | match_level_default (own row) | at least 0.8 V | 0.00 V | `signoff sim ... cutoff` | missed |
 | window_errors_default (own row) | 0 wrong outputs | 1 | `signoff sim ... cutoff` | missed |
 
-The search bench also reads every row back (175 of 256 trits wrong) and takes
+The search bench also reads every row back (175 of 272 trits wrong) and takes
 4.79 ns from the clock edge to the last settled MATCH output. Every miss of the
 search is a full-match row read as a miss: the full-match match lines droop
 below the trip point before the cut-off closes, which the design notes trace.
@@ -134,5 +134,9 @@ Counted from the netlists that `signoff sim` wrote for each deck at tt
 CPU time on one ngspice thread at tt, from `time signoff sim`: cutoff 2 min
 41 s (10 cycles), search about 23 min (53 cycles). A whole cycle of the macro
 costs about 15 to 26 s of CPU, because each PSP device costs about 7 us a
-Newton iteration. The whole `signoff run` time is in the closing section of
-`doc/design_notes.rst`.
+Newton iteration. One trim search on search_core (55 cycles) takes about
+18 min. `.ci/run` in a fresh clone took 72 min wall and 514 CPU-min on
+8 cores, over the 60 min limit. It ended SIGNOFF OPEN: margin_default met,
+every other failing row listed in `signoff/pending`. No trim code passed the
+window fills at any corner, so every trimmed, margin and retention figure
+printed as nan.
