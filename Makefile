@@ -24,7 +24,7 @@ stimuli: $(STIMULI)
 # xschem keeps its state in HOME/.xschem, so it gets a private HOME under build/
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETLIST_DIR) $(BUILD)/home/.xschem
-	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	PDK=ihp-sg13g2 HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $< > $(BUILD)/xschem_$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(BUILD)/xschem_$*.log; rm -f $@; exit 1; }
