@@ -17,7 +17,17 @@ Xpb BIT pb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xdb BIT db VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Xpn NBIT pn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xdn NBIT dn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpml ML pml VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+
+* sense stage on ML, cut-off open, with one match_latch input and 5 fF of wire on MISS
+Xsense ML pml VSS VDD VSS MISS VDD VSS match_sense
+XlnMISS VSS MISS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XlpMISS VDD MISS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+Cmiss MISS VSS 5f
+
+* a lone sense stage for the DC trip point, biased as in evaluate
+Xtrip tml MLPRE_T VSS VDD VSS tmiss VDD VSS match_sense
+Vtml tml 0 0
+Vtpre MLPRE_T 0 {vdd}
 
 * wordline, 1 kOhm stands for the wordline driver
 Rwl wl_src WL 1k
@@ -79,10 +89,17 @@ Vwordline wl_src 0 pwl(
 
 .control
 set num_threads=1
-save v(VDD) v(BIT) v(NBIT) v(WL) v(ML) v(xcell.sb1) v(xcell.sb0) v(db) v(dn)
+
+* DC trip point of the sense stage; ML is swept past the highest VDD of the corners
+dc Vtml 0 1.4 2m
+let vmid = 0.5*v(VDD)[0]
+meas dc trip when v(tmiss)=$&vmid cross=1
+set trip_v = $&trip
+destroy all
+
+save v(VDD) v(BIT) v(NBIT) v(WL) v(ML) v(MISS) v(xcell.sb1) v(xcell.sb0) v(db) v(dn)
 tran 20p 50n
 
-let vtrip = 0.75*v(VDD)[0]
 let vmid = 0.5*v(VDD)[0]
 
 * stored levels
@@ -92,10 +109,12 @@ meas tran sb0_write find v(xcell.sb0) at=22.5n
 
 * key-0 search of the stored 1
 meas tran t_key when v(db)=$&vmid rise=1 td=10n
-meas tran t_ml when v(ML)=$&vtrip fall=1 td=10n
+meas tran t_ml when v(ML)=$trip_v fall=1 td=10n
+meas tran t_miss when v(MISS)=$&vmid rise=1 td=10n
 let ml_fall_ps = (t_ml - t_key)*1e12
+let sense_ps = (t_miss - t_ml)*1e12
 
-* match table, ML above the trip point 1.3 ns after the key means a match
+* match table, MISS low 1.3 ns after the key means a match
 let expect = vector(6)
 let expect[0] = 0
 let expect[1] = 1
@@ -114,8 +133,8 @@ let errors = 0
 let i = 0
 while i < 6
   let tprobe = tsearch[i]
-  meas tran vml find v(ML) at=$&tprobe
-  let got = vml gt vtrip
+  meas tran vmiss find v(MISS) at=$&tprobe
+  let got = vmiss lt vmid
   if got ne expect[i]
     let errors = errors + 1
   end
@@ -125,7 +144,9 @@ end
 echo "sb1_v = $&sb1_write"
 echo "sb1_search_v = $&sb1_search"
 echo "sb0_v = $&sb0_write"
+echo "trip_v = $trip_v"
 echo "ml_fall_ps = $&ml_fall_ps"
+echo "sense_ps = $&sense_ps"
 echo "errors = $&errors"
 .endc
 .end

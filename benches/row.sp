@@ -13,9 +13,20 @@ Xrow BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 B
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWL MLPRE_N FIRE VDD VSS replica_row
 
-* next stages, estimate: one match_latch on MISS, the trim_delay input on FIRE
+* next stages: the MISS gates of one match_latch and 5 fF of wire on MISS,
+* the trim delay at code 100 on FIRE with the DONE input of timing_control on its output
+XlnMISS VSS MISS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XlpMISS VDD MISS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 Cmiss MISS VSS 5f
-Cfire FIRE VSS 5f
+Xtrim FIRE VDD VSS VSS VSS DONE VDD VSS trim_delay
+XlnDONE VSS DONE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XlpDONE VDD DONE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+Cdone DONE VSS 3f
+
+* a lone sense stage for the DC trip point, biased as in evaluate
+Xtrip tml MLPRE_T VSS VDD VSS tmiss VDD VSS match_sense
+Vtml tml 0 0
+Vtpre MLPRE_T 0 {vdd}
 
 * wordline loads, estimate: wire to the wordline driver
 Cwl WL VSS 5f
@@ -292,7 +303,16 @@ Vcutn cutn_src 0 pwl(
 + 0 0 25.8n 0 25.9n {vdd} 27.6n {vdd} 27.7n 0)
 .control
 set num_threads=1
-save v(VDD) v(MISS) v(FIRE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(dba) v(drsl) v(RSEL) v(CUT)
+
+* DC trip point of the sense stage
+* ML is swept past the highest VDD of the corners
+dc Vtml 0 1.4 2m
+let vmid = 0.5*v(VDD)[0]
+meas dc trip when v(tmiss)=$&vmid cross=1
+set trip_v = $&trip
+destroy all
+
+save v(VDD) v(MISS) v(FIRE) v(DONE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(dba) v(drsl) v(RSEL) v(CUT)
 + v(xrow.xcell0.sb1) v(xreplica.xcell0.sb1) v(BIT0) v(NBIT0) v(BIT8) v(NBIT8) v(BIT12) v(NBIT12)
 tran 20p 30n
 
@@ -305,16 +325,24 @@ meas tran ml_low min v(xrow.ml) from=10.2n to=11.7n
 meas tran miss_full max v(MISS) from=10.15n to=12.4n
 let match_droop_v = ml_key - ml_low
 
-* single-trit mismatch and the replica
+* single-trit mismatch and the replica, crossings at the DC trip point
 meas tran t_key when v(dba)=$&vmid rise=1 td=15n
-meas tran t_ml when v(xrow.ml)=$&vtrip fall=1 td=15n
+meas tran t_ml when v(xrow.ml)=$trip_v fall=1 td=15n
 meas tran t_miss when v(MISS)=$&vmid rise=1 td=15n
 meas tran t_rkey when v(drsl)=$&vmid rise=1 td=15n
+meas tran t_rml when v(xreplica.ml)=$trip_v fall=1 td=15n
 meas tran t_fire when v(FIRE)=$&vmid rise=1 td=15n
+meas tran t_done when v(DONE)=$&vmid rise=1 td=15n
+meas tran miss_reset when v(MISS)=$&vmid fall=1 td=17.5n
+meas tran t_pre when v(dba)=$&vmid fall=1 td=17n
 let ml_fall_ps = (t_ml - t_key)*1e12
+let sense_ps = (t_miss - t_ml)*1e12
 let mismatch_ps = (t_miss - t_key)*1e12
+let fire_sense_ps = (t_fire - t_rml)*1e12
 let fire_ps = (t_fire - t_rkey)*1e12
 let fire_lead_ps = mismatch_ps - fire_ps
+let done_ps = (t_done - t_fire)*1e12
+let miss_reset_ps = (miss_reset - t_pre)*1e12
 
 * read, lines at the sense time
 meas tran bit0_read find v(BIT0) at=21.3n
@@ -335,13 +363,18 @@ meas tran cut_miss max v(MISS) from=25.9n to=27.4n
 meas tran sb1_row find v(xrow.xcell0.sb1) at=9.9n
 meas tran sb1_replica find v(xreplica.xcell0.sb1) at=14.9n
 
+echo "trip_v = $trip_v"
 echo "match_droop_v = $&match_droop_v"
 echo "match_ml_v = $&ml_low"
 echo "match_miss_v = $&miss_full"
 echo "ml_fall_ps = $&ml_fall_ps"
+echo "sense_ps = $&sense_ps"
 echo "mismatch_ps = $&mismatch_ps"
+echo "fire_sense_ps = $&fire_sense_ps"
 echo "fire_ps = $&fire_ps"
 echo "fire_lead_ps = $&fire_lead_ps"
+echo "done_ps = $&done_ps"
+echo "miss_reset_ps = $&miss_reset_ps"
 echo "read_errors = $&read_errors"
 echo "cut_ml_v = $&cut_ml_low"
 echo "cut_sn_v = $&cut_sn_low"

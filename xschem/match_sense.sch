@@ -1,19 +1,19 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=ML}
-C {ipin.sym} -600 -370 0 0 {name=p2 lab=MLPRE_N}
-C {ipin.sym} -600 -340 0 0 {name=p3 lab=RSEL}
-C {ipin.sym} -600 -310 0 0 {name=p4 lab=CUT}
-C {ipin.sym} -600 -280 0 0 {name=p5 lab=CUT_N}
-C {opin.sym} -600 -250 0 0 {name=p6 lab=MISS}
-C {iopin.sym} -600 -220 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -600 -190 0 0 {name=p8 lab=VSS}
-T {match line precharge and read pull-down} -400 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MPML
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ML}
+C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=MLPRE_N}
+C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=RSEL}
+C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=CUT}
+C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=CUT_N}
+C {devices/opin.sym} -400 -50 0 0 {name=p6 lab=MISS}
+C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=VSS}
+T {match line precharge and read pull-down} -60 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPML
 l=0.13u
 w=0.6u
 ng=1
@@ -21,12 +21,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -420 0 0 0 {name=p9 sig_type=std_logic lab=MLPRE_N}
-C {lab_pin.sym} -380 -30 0 1 {name=p10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -380 30 0 1 {name=p11 sig_type=std_logic lab=ML}
-C {lab_pin.sym} -380 0 0 1 {name=p12 sig_type=std_logic lab=VDD}
-T {W 0.6u: recharges 35 fF of ML well inside 1 ns} -340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MRD
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=MLPRE_N}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ML}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {W 0.6u: recharges about 40 fF of ML well inside 1 ns} 90 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MRD
 l=0.13u
 w=2u
 ng=1
@@ -34,75 +34,141 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -420 200 0 0 {name=p13 sig_type=std_logic lab=RSEL}
-C {lab_pin.sym} -380 170 0 1 {name=p14 sig_type=std_logic lab=ML}
-C {lab_pin.sym} -380 230 0 1 {name=p15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -380 200 0 1 {name=p16 sig_type=std_logic lab=VSS}
-T {W 2u: sinks 16 discharging bit lines and keeps ML near 0 V} -340 180 0 0 0.2 0.2 {}
-T {cut-off} 100 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MCN
+C {devices/lab_pin.sym} -20 110 0 0 {name=l5 sig_type=std_logic lab=RSEL}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l6 sig_type=std_logic lab=ML}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {W 2u: sinks up to 16 discharging bit lines in a read} 90 100 0 0 0.15 0.15 {}
+T {cut-off and sense node precharge} 640 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MCN
 l=0.13u
-w=0.5u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l9 sig_type=std_logic lab=CUT}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l10 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=ML}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {W 2u: keeps SN within about 0.1 V of ML in mid-swing, where both halves are weak (shared drain on SN)} 790 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 110 0 0 {name=MCP
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 110 0 0 {name=l13 sig_type=std_logic lab=CUT_N}
+C {devices/lab_pin.sym} 720 80 0 1 {name=l14 sig_type=std_logic lab=ML}
+C {devices/lab_pin.sym} 720 140 0 1 {name=l15 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 720 110 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {W 2u: carries the upper swing, where the NMOS is nearly off} 790 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 220 0 0 {name=MPSN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 220 0 0 {name=l17 sig_type=std_logic lab=MLPRE_N}
+C {devices/lab_pin.sym} 720 190 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l19 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 720 220 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {W 0.3u: SN is a few fF} 790 210 0 0 0.15 0.15 {}
+T {trip stage} 1340 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP1
+l=0.13u
+w=3u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l21 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l23 sig_type=std_logic lab=DETECT}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {W 3u: the DC trip is set against the starved NMOS stack, at least 0.1 V above the held-line knee at fs_hot} 1490 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 110 0 0 {name=MN1A
+l=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 0 0 0 {name=p17 sig_type=std_logic lab=CUT}
-C {lab_pin.sym} 120 -30 0 1 {name=p18 sig_type=std_logic lab=ML}
-C {lab_pin.sym} 120 30 0 1 {name=p19 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 120 0 0 1 {name=p20 sig_type=std_logic lab=VSS}
-T {W 0.5u: carries the lower swing} 160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MCP
+C {devices/lab_pin.sym} 1380 110 0 0 {name=l25 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1420 80 0 1 {name=l26 sig_type=std_logic lab=DETECT}
+C {devices/lab_pin.sym} 1420 140 0 1 {name=l27 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1420 110 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {two in series, L 0.5u: weak pull-down lifts the trip to about 0.63 VDD at tt} 1490 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=MN1B
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 220 0 0 {name=l29 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l30 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 220 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {resets DETECT in about 0.5 ns when SN is precharged} 1490 210 0 0 0.15 0.15 {}
+T {buffers} 2040 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l33 sig_type=std_logic lab=DETECT}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l35 sig_type=std_logic lab=DETECT_B}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {skewed low, so DETECT_B falls early in the DETECT rise} 2190 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 110 0 0 {name=MN2
 l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 200 0 0 {name=p21 sig_type=std_logic lab=CUT_N}
-C {lab_pin.sym} 120 170 0 1 {name=p22 sig_type=std_logic lab=ML}
-C {lab_pin.sym} 120 230 0 1 {name=p23 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 120 200 0 1 {name=p24 sig_type=std_logic lab=VDD}
-T {W 1u: carries the upper swing, where the NMOS is nearly off} 160 180 0 0 0.2 0.2 {}
-T {sense node precharge and sense inverter} 600 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPSN
+C {devices/lab_pin.sym} 2080 110 0 0 {name=l37 sig_type=std_logic lab=DETECT}
+C {devices/lab_pin.sym} 2120 80 0 1 {name=l38 sig_type=std_logic lab=DETECT_B}
+C {devices/lab_pin.sym} 2120 140 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 110 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {W 1u: drives the 4u output PMOS} 2190 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=MP3
 l=0.13u
-w=0.3u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 0 0 0 {name=p25 sig_type=std_logic lab=MLPRE_N}
-C {lab_pin.sym} 620 -30 0 1 {name=p26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 30 0 1 {name=p27 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 620 0 0 1 {name=p28 sig_type=std_logic lab=VDD}
-T {W 0.3u: SN is a few fF} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MPI
+C {devices/lab_pin.sym} 2080 220 0 0 {name=l41 sig_type=std_logic lab=DETECT_B}
+C {devices/lab_pin.sym} 2120 190 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l43 sig_type=std_logic lab=MISS}
+C {devices/lab_pin.sym} 2120 220 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {W 4u: one match latch input (5u of gate) and 5 fF of wire} 2190 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 330 0 0 {name=MN3
 l=0.13u
-w=2u
+w=0.4u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1080 0 0 0 {name=p29 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1120 -30 0 1 {name=p30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 30 0 1 {name=p31 sig_type=std_logic lab=MISS}
-C {lab_pin.sym} 1120 0 0 1 {name=p32 sig_type=std_logic lab=VDD}
-T {W 2u: strong pull-up puts the trip near 0.68 VDD, drives 5 fF} 1160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MNI
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1080 200 0 0 {name=p33 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1120 170 0 1 {name=p34 sig_type=std_logic lab=MISS}
-C {lab_pin.sym} 1120 230 0 1 {name=p35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 200 0 1 {name=p36 sig_type=std_logic lab=VSS}
-T {hv W 0.3u L 1u: high Vth and weak, lifts the trip above the knee} 1160 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2080 330 0 0 {name=l45 sig_type=std_logic lab=DETECT_B}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l46 sig_type=std_logic lab=MISS}
+C {devices/lab_pin.sym} 2120 360 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {W 0.4u: MISS only has to fall in the precharge} 2190 320 0 0 0.15 0.15 {}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -8,32 +8,32 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -20 -60 80 {}
+L 4 60 -20 60 80 {}
 T {@symname} -50 -45 0 0 0.25 0.25 {}
-T {@name} -50 105 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=ML dir=inout}
-L 7 -80 0 -60 0 {}
-T {ML} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=MLPRE_N dir=in}
-L 7 -80 20 -60 20 {}
-T {MLPRE_N} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=RSEL dir=in}
-L 7 -80 40 -60 40 {}
-T {RSEL} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=CUT dir=in}
-L 7 -80 60 -60 60 {}
-T {CUT} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=CUT_N dir=in}
-L 7 -80 80 -60 80 {}
-T {CUT_N} -55 74 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=MISS dir=out}
+T {@name} -50 85 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=ML dir=inout}
 L 7 60 0 80 0 {}
-T {MISS} 55 -6 0 1 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
+T {ML} 55 -6 0 1 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=MLPRE_N dir=in}
+L 7 -80 0 -60 0 {}
+T {MLPRE_N} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=RSEL dir=in}
+L 7 -80 20 -60 20 {}
+T {RSEL} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=CUT dir=in}
+L 7 -80 40 -60 40 {}
+T {CUT} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=CUT_N dir=in}
+L 7 -80 60 -60 60 {}
+T {CUT_N} -55 54 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=MISS dir=out}
 L 7 60 20 80 20 {}
-T {VDD} 55 14 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+T {MISS} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
 L 7 60 40 80 40 {}
-T {VSS} 55 34 0 1 0.15 0.15 {}
+T {VDD} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+L 7 60 60 80 60 {}
+T {VSS} 55 54 0 1 0.15 0.15 {}

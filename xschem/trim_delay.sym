@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=IN dir=in}
-T {IN} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=T2 dir=in}
-T {T2} -75 14 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=T1 dir=in}
-T {T1} -75 34 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=T0 dir=in}
-T {T0} -75 54 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=EARLY dir=in}
-T {EARLY} -75 74 0 0 0.2 0.2 {}
-L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
-T {OUT} 75 -6 2 1 0.2 0.2 {}
-L 4 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
-T {VDD} 75 14 2 1 0.2 0.2 {}
-L 4 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
-T {VSS} 75 34 2 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+T {@symname} -50 -45 0 0 0.25 0.25 {}
+T {@name} -50 105 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=in}
+L 7 -80 0 -60 0 {}
+T {IN} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=T2 dir=in}
+L 7 -80 20 -60 20 {}
+T {T2} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=T1 dir=in}
+L 7 -80 40 -60 40 {}
+T {T1} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=T0 dir=in}
+L 7 -80 60 -60 60 {}
+T {T0} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=EARLY dir=in}
+L 7 -80 80 -60 80 {}
+T {EARLY} -55 74 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
+L 7 60 0 80 0 {}
+T {OUT} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
+L 7 60 20 80 20 {}
+T {VDD} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+L 7 60 40 80 40 {}
+T {VSS} 55 34 0 1 0.15 0.15 {}
