@@ -8,14 +8,14 @@ NETLIST_DIR := $(BUILD)/xschem
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
-STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc
+STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc $(BUILD)/stimulus/retention.inc
 CASES := $(wildcard tests/cases/*.txt)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists stimuli unit signoff test clean
 
-all: netlists stimuli
+all: netlists stimuli $(BUILD)/split/globalsearch.sp
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,10 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
 
 $(BUILD)/stimulus/%.inc: benches/stimulus.py model/ternary.py $(CASES)
 	$(PYTHON) benches/stimulus.py $* $(BUILD)/stimulus/$*
+
+# the macro levels with one VDD net per block group, for the energy split
+$(BUILD)/split/globalsearch.sp: benches/supplies.py spice/globalsearch.sp
+	$(PYTHON) benches/supplies.py spice/globalsearch.sp $@
 
 unit:
 	$(PYTHON) -m unittest discover -s tests/unit -t . -v

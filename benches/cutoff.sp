@@ -32,6 +32,8 @@ save v(clk) v(xdut.cut) v(xdut.cut_n)
 + v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense.sn)
 + v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense.sn)
 + v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense.sn)
++ v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9) v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15)
++ v(nbit0) v(nbit1) v(nbit2) v(nbit3) v(nbit4) v(nbit5) v(nbit6) v(nbit7) v(nbit8) v(nbit9) v(nbit10) v(nbit11) v(nbit12) v(nbit13) v(nbit14) v(nbit15)
 tran 50p $&tstop uic
 
 let cut = v(xdut.cut)
@@ -75,5 +77,7 @@ wrdata waves.txt v(clk) cut cut_n
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
++ v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9) v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15)
++ v(nbit0) v(nbit1) v(nbit2) v(nbit3) v(nbit4) v(nbit5) v(nbit6) v(nbit7) v(nbit8) v(nbit9) v(nbit10) v(nbit11) v(nbit12) v(nbit13) v(nbit14) v(nbit15)
 .endc
 .end

@@ -11,9 +11,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves as w  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import ternary  # noqa: E402
+
 ROWS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.2
+FULL_MATCH_FLOOR_V = 0.8
 NS = 1e-9
+STAGES = ("clock_to_line_ps", "line_to_trip_ps", "trip_to_cut_ps", "cut_to_match_ps", "window_ps",
+          "window_min_ps", "held_sag_v")
 
 
 def cut_times(waves, vdd, start, stop):
@@ -36,6 +42,7 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
     period = schedule["period_ns"] * NS
     result = {"errors": 0, "read_errors": 0, "searches": 0, "reads": 0,
               "delay_ns": None, "margin_ps": None, "match_ml_v": None, "misses": [], "op_errors": {}}
+    result.update(dict.fromkeys(STAGES))
 
     for index, operation in enumerate(schedule["operations"]):
         if select is not None and not select(operation):
@@ -106,7 +113,60 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
         for row in fulls:
             level = w.minimum(time, w.vector(waves, f"ml{row}"), clock_edge, stop)
             result["match_ml_v"] = level if result["match_ml_v"] is None else min(result["match_ml_v"], level)
+        if "bit0" in waves and early is not None:
+            stages = stage_times(waves, vdd, operation, clock_edge, slowest, early, last, fulls, sample)
+            worst(result, stages)
     return result
+
+
+def stage_times(waves, vdd, operation, clock_edge, slowest, early, settled_at, fulls, sample):
+    """Where the time of one search goes, from the clock edge to the last
+    settled MATCH, and how close the full-match lines came to the floor.
+
+    The pulled line is the first line of the key to cross VDD/2. The window
+    runs from the slowest single-trit crossing to the first full-match line
+    through FULL_MATCH_FLOOR_V; where none gets there before the next edge
+    the window is only bounded below, by the time to the sample point."""
+    time = w.vector(waves, "time")
+    pulled, held = [], []
+    for column, (bit, nbit) in enumerate(ternary.lines(operation["key"])):
+        (held if bit else pulled).append(f"bit{column}")
+        (held if nbit else pulled).append(f"nbit{column}")
+    falls = [w.crossing(time, w.vector(waves, line), vdd / 2, "fall", clock_edge, sample) for line in pulled]
+    falls = [t for t in falls if t is not None]
+    if pulled and not falls:
+        raise ValueError("no pulled search line fell")
+    line_fall = min(falls) if falls else clock_edge
+
+    floor = [w.crossing(time, w.vector(waves, f"ml{row}"), FULL_MATCH_FLOOR_V, "fall", clock_edge, sample)
+             for row in fulls]
+    floor = [t for t in floor if t is not None]
+    sags = [vdd - w.minimum(time, w.vector(waves, line), clock_edge, early) for line in held]
+    stages = {"clock_to_line_ps": (line_fall - clock_edge) / NS * 1e3,
+              "line_to_trip_ps": (slowest - line_fall) / NS * 1e3,
+              "trip_to_cut_ps": (early - slowest) / NS * 1e3,
+              "cut_to_match_ps": (settled_at - early) / NS * 1e3,
+              "held_sag_v": max(sags) if sags else None}
+    if floor:
+        stages["window_ps"] = (min(floor) - slowest) / NS * 1e3
+    else:
+        stages["window_min_ps"] = (sample - slowest) / NS * 1e3
+    return stages
+
+
+def worst(result, stages):
+    """Keep the worst case of each stage over the searches: the longest
+    times, the narrowest window and the deepest sag."""
+    for name, value in stages.items():
+        if value is None:
+            continue
+        old = result[name]
+        if old is None:
+            result[name] = value
+        elif name.startswith("window"):
+            result[name] = min(old, value)
+        else:
+            result[name] = max(old, value)
 
 
 def figure(name, value):
@@ -161,10 +221,21 @@ def main():
         figure("errors", result["errors"])
     if result["reads"]:
         figure("read_errors", result["read_errors"])
-    if trip is not None:
+    if trip is not None and schedule.get("margins"):
+        # one margin figure for each tagged search, as named by the program
+        figure("trip_v", trip)
+        for name, tag in schedule["margins"].items():
+            tagged = evaluate(schedule, waves, vdd, trip, lambda op, tag=tag: op.get("tag") == tag)
+            if not tagged["searches"]:
+                raise ValueError(f"no search tagged {tag!r}")
+            figure(name, tagged["margin_ps"])
+    elif trip is not None:
         figure("trip_v", trip)
         figure("margin_ps", result["margin_ps"])
         figure("match_ml_v", result["match_ml_v"])
+        for name in STAGES:
+            if result[name] is not None:
+                figure(name, result[name])
     else:
         figure("delay_ns", result["delay_ns"])
 

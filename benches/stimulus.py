@@ -41,6 +41,7 @@ class Program:
         self.operations = []
         self.rows = [None] * ternary.ROWS
         self.marks = {}
+        self.margins = {}
 
     def _add(self, kind, length_ns=PERIOD_NS, **fields):
         fields.update(kind=kind, code=self.code, early=self.early,
@@ -166,7 +167,8 @@ class Program:
 
     def schedule(self):
         """Operations with their rising-edge times, for the output checks."""
-        return {"period_ns": PERIOD_NS, "stop_ns": self.stop_ns(), "operations": self.operations}
+        return {"period_ns": PERIOD_NS, "stop_ns": self.stop_ns(), "operations": self.operations,
+                "margins": self.margins}
 
     def save(self, stem):
         stem = Path(stem)
@@ -267,7 +269,28 @@ def trim_sweep():
     return program
 
 
-PROGRAMS = {"search": whole_pattern, "cutoff": window_fills, "trim": trim_sweep}
+HOLDS_NS = (1000, 4000)
+
+
+def retention():
+    """A stored 1 in row 0, column 0, held with its bit line low for 1 us and
+    then 4 us more, each hold followed by a key-0 search of that column."""
+    program = Program(core=True)
+    program.idle()
+    program.write_rows(range(1, ternary.ROWS), "X" * ternary.WIDTH)
+    program.write_rows([0], "X" * (ternary.WIDTH - 1) + "1")
+    program.mark("held_start")
+    for length in HOLDS_NS:
+        program.hold(length)
+        program.idle()
+        if length == HOLDS_NS[-1]:
+            program.mark("held_stop")
+        program.search("X" * (ternary.WIDTH - 1) + "0", tag=f"held {length}")
+    program.margins = {"margin_ps": f"held {HOLDS_NS[0]}", "margin_5us_ps": f"held {HOLDS_NS[1]}"}
+    return program
+
+
+PROGRAMS = {"search": whole_pattern, "cutoff": window_fills, "trim": trim_sweep, "retention": retention}
 
 if __name__ == "__main__":
     name, stem = sys.argv[1], sys.argv[2]

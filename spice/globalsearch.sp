@@ -10,10 +10,10 @@
 + TRIM2 TRIM1 TRIM0 EARLY
 + MATCH15 MATCH14 MATCH13 MATCH12 MATCH11 MATCH10 MATCH9 MATCH8 MATCH7 MATCH6 MATCH5 MATCH4 MATCH3 MATCH2 MATCH1 MATCH0
 + BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 BIT14 BIT15 NBIT0 NBIT1 NBIT2 NBIT3 NBIT4 NBIT5 NBIT6 NBIT7 NBIT8 NBIT9 NBIT10 NBIT11 NBIT12 NBIT13 NBIT14 NBIT15
-+ REN SAE
++ REN SAE LE
 
 * control
-Xcontrol CLK SRCH WRITE READ DONE PRE_N SE WE WEP RWP REP REN SAE CUT CUT_N VDD VSS timing_control
+Xcontrol CLK SRCH WRITE READ DONE LE PRE_N SE WE WEP RWP REP REN SAE CUT CUT_N VDD VSS timing_control
 Xtrim FIRE TRIM2 TRIM1 TRIM0 EARLY DONE VDD VSS trim_delay
 
 * row drivers
@@ -38,22 +38,22 @@ Xwordline15 SEL15 WEP REP WL15 RSEL15 MLPRE_N15 PRE_N VDD VWL VSS wordline_drive
 Xwordline_replica VDD RWP VSS RWL RSEL_REPLICA RMLPRE_N PRE_N VDD VWL VSS wordline_driver
 
 * columns
-Xcolumn0 D0 M0 CLK PRE_N SE WE BIT0 NBIT0 VDD VSS column_driver
-Xcolumn1 D1 M1 CLK PRE_N SE WE BIT1 NBIT1 VDD VSS column_driver
-Xcolumn2 D2 M2 CLK PRE_N SE WE BIT2 NBIT2 VDD VSS column_driver
-Xcolumn3 D3 M3 CLK PRE_N SE WE BIT3 NBIT3 VDD VSS column_driver
-Xcolumn4 D4 M4 CLK PRE_N SE WE BIT4 NBIT4 VDD VSS column_driver
-Xcolumn5 D5 M5 CLK PRE_N SE WE BIT5 NBIT5 VDD VSS column_driver
-Xcolumn6 D6 M6 CLK PRE_N SE WE BIT6 NBIT6 VDD VSS column_driver
-Xcolumn7 D7 M7 CLK PRE_N SE WE BIT7 NBIT7 VDD VSS column_driver
-Xcolumn8 D8 M8 CLK PRE_N SE WE BIT8 NBIT8 VDD VSS column_driver
-Xcolumn9 D9 M9 CLK PRE_N SE WE BIT9 NBIT9 VDD VSS column_driver
-Xcolumn10 D10 M10 CLK PRE_N SE WE BIT10 NBIT10 VDD VSS column_driver
-Xcolumn11 D11 M11 CLK PRE_N SE WE BIT11 NBIT11 VDD VSS column_driver
-Xcolumn12 D12 M12 CLK PRE_N SE WE BIT12 NBIT12 VDD VSS column_driver
-Xcolumn13 D13 M13 CLK PRE_N SE WE BIT13 NBIT13 VDD VSS column_driver
-Xcolumn14 D14 M14 CLK PRE_N SE WE BIT14 NBIT14 VDD VSS column_driver
-Xcolumn15 D15 M15 CLK PRE_N SE WE BIT15 NBIT15 VDD VSS column_driver
+Xcolumn0 D0 M0 LE PRE_N SE WE BIT0 NBIT0 VDD VSS column_driver
+Xcolumn1 D1 M1 LE PRE_N SE WE BIT1 NBIT1 VDD VSS column_driver
+Xcolumn2 D2 M2 LE PRE_N SE WE BIT2 NBIT2 VDD VSS column_driver
+Xcolumn3 D3 M3 LE PRE_N SE WE BIT3 NBIT3 VDD VSS column_driver
+Xcolumn4 D4 M4 LE PRE_N SE WE BIT4 NBIT4 VDD VSS column_driver
+Xcolumn5 D5 M5 LE PRE_N SE WE BIT5 NBIT5 VDD VSS column_driver
+Xcolumn6 D6 M6 LE PRE_N SE WE BIT6 NBIT6 VDD VSS column_driver
+Xcolumn7 D7 M7 LE PRE_N SE WE BIT7 NBIT7 VDD VSS column_driver
+Xcolumn8 D8 M8 LE PRE_N SE WE BIT8 NBIT8 VDD VSS column_driver
+Xcolumn9 D9 M9 LE PRE_N SE WE BIT9 NBIT9 VDD VSS column_driver
+Xcolumn10 D10 M10 LE PRE_N SE WE BIT10 NBIT10 VDD VSS column_driver
+Xcolumn11 D11 M11 LE PRE_N SE WE BIT11 NBIT11 VDD VSS column_driver
+Xcolumn12 D12 M12 LE PRE_N SE WE BIT12 NBIT12 VDD VSS column_driver
+Xcolumn13 D13 M13 LE PRE_N SE WE BIT13 NBIT13 VDD VSS column_driver
+Xcolumn14 D14 M14 LE PRE_N SE WE BIT14 NBIT14 VDD VSS column_driver
+Xcolumn15 D15 M15 LE PRE_N SE WE BIT15 NBIT15 VDD VSS column_driver
 Xreplica_driver PRE_N SE RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDD VSS replica_driver
 
 * array
@@ -80,6 +80,7 @@ Xlatch15 MISS15 CUT PRE_N MATCH15 VDD VSS match_latch
 
 * control wire estimates, across 16 columns and 17 rows
 Cwire_pre_n PRE_N VSS 40f
+Cwire_le LE VSS 40f
 Cwire_se SE VSS 20f
 Cwire_we WE VSS 20f
 Cwire_wep WEP VSS 20f
@@ -103,10 +104,10 @@ Xcore VDD VWL VSS CLK SRCH WRITE READ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 S
 + TRIM2 TRIM1 TRIM0 EARLY
 + MATCH15 MATCH14 MATCH13 MATCH12 MATCH11 MATCH10 MATCH9 MATCH8 MATCH7 MATCH6 MATCH5 MATCH4 MATCH3 MATCH2 MATCH1 MATCH0
 + BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 BIT14 BIT15 NBIT0 NBIT1 NBIT2 NBIT3 NBIT4 NBIT5 NBIT6 NBIT7 NBIT8 NBIT9 NBIT10 NBIT11 NBIT12 NBIT13 NBIT14 NBIT15
-+ REN SAE search_core
++ REN SAE LE search_core
 
 * row select
-Xdecoder A3 A2 A1 A0 CLK SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 VDD VSS row_decoder
+Xdecoder A3 A2 A1 A0 LE SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 VDD VSS row_decoder
 
 * read path
 Xreference REN VREF VDD VSS sense_reference

@@ -54,7 +54,7 @@ class Load(unittest.TestCase):
             self.assertEqual(list(waves.load(path)["a"]), [1.0, 2.0])
 
 
-def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None):
+def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, droop_v=0.3):
     """One search at 2.5 ns: rows 0 and 1 single-trit mismatches whose sense
     nodes fall through the trip point at trip_ns, row 2 a full match that
     droops to 0.9 V at 3 ns; VDD 1.2 V."""
@@ -81,9 +81,18 @@ def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None):
         data[f"ml{row}"] = level
         data[f"match{row}"] = edge(cut_fall_ns + 0.3, False)
         expected[row], mismatches[row] = 0, 1
-    data["ml2"] = vdd - 0.3 * np.exp(-((time - 3 * NS) / (0.2 * NS)) ** 2)
-    schedule = {"period_ns": 5.0, "operations": [
-        {"kind": "search", "tag": "t", "edge_ns": 2.5, "match": match or expected, "mismatches": mismatches}]}
+    data["ml2"] = vdd - droop_v * np.exp(-((time - 3 * NS) / (0.2 * NS)) ** 2)
+    operation = {"kind": "search", "tag": "t", "edge_ns": 2.5, "match": match or expected, "mismatches": mismatches}
+    if lines:
+        # key 0 in column 0, X elsewhere: BIT0 falls through 0.6 V at 2.8 ns, the
+        # held NBIT5 sags to 1.0 V at 3 ns, every other line stays at VDD
+        operation["key"] = "X" * 15 + "0"
+        for column in range(16):
+            data[f"bit{column}"] = np.full_like(time, vdd)
+            data[f"nbit{column}"] = np.full_like(time, vdd)
+        data["bit0"] = np.clip(vdd - (time - 2.3 * NS) / NS * 1.2, 0, vdd)
+        data["nbit5"] = vdd - 0.2 * np.exp(-((time - 3 * NS) / (0.2 * NS)) ** 2)
+    schedule = {"period_ns": 5.0, "operations": [operation]}
     return outputs.evaluate(schedule, data, vdd, 0.9)
 
 
@@ -110,6 +119,28 @@ class Evaluate(unittest.TestCase):
         self.assertAlmostEqual(result["delay_ns"], 1.34, delta=0.01)
         wrong = search_case(3.5, 3.5, (3.0, 3.1), match=[1] * 16)
         self.assertEqual(wrong["errors"], 2)
+
+    def test_stage_times(self):
+        result = search_case(3.5, 3.6, (3.0, 3.2), lines=True)
+        self.assertAlmostEqual(result["clock_to_line_ps"], 300, delta=3)
+        self.assertAlmostEqual(result["line_to_trip_ps"], 400, delta=3)
+        self.assertAlmostEqual(result["trip_to_cut_ps"], 300, delta=3)
+        # MATCH of rows 0 and 1 settles at 3.84 ns, 340 ps after the earlier cut edge
+        self.assertAlmostEqual(result["cut_to_match_ps"], 340, delta=10)
+        self.assertAlmostEqual(result["held_sag_v"], 0.2, delta=0.005)
+
+    def test_window_only_bounded_when_the_floor_is_not_reached(self):
+        open_window = search_case(3.5, 3.5, (3.0, 3.1), lines=True)
+        self.assertIsNone(open_window["window_ps"])
+        # from the slowest crossing at 3.1 ns to the sample point 0.2 ns before the next edge
+        self.assertAlmostEqual(open_window["window_min_ps"], 4200, delta=3)
+        # a droop to 0.7 V crosses 0.8 V at 2.906 ns, 0.094 ns before its bottom at 3 ns
+        closed = search_case(3.5, 3.5, (2.6, 2.6), lines=True, droop_v=0.5)
+        self.assertAlmostEqual(closed["window_ps"], 305.5, delta=1)
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(ValueError):
+            outputs.stage_times({"time": np.array([0.0, 1.0])}, 1.2, {"key": "0" * 16}, 0, 0, 0, 0, [], 1.0)
 
     def test_missing_vector_fails(self):
         with self.assertRaises(ValueError):
