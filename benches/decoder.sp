@@ -11,20 +11,21 @@ VDD VDD 0 {vdd}
 VWL VWL 0 {vwl}
 VDDB VDDB 0 {vdd}
 
-* clock rises at 5, 10, ... 80 ns, address k is applied at the falling edge before edge k+1
-VCLK clk_src 0 PULSE({vdd} 0 2.5n 60p 60p 2.44n 5n)
-VA0 a0_src 0 PWL(0 0 7.5n 0 7.56n {vdd} 12.5n {vdd} 12.56n 0 17.5n 0 17.56n {vdd} 22.5n {vdd} 22.56n 0 27.5n 0 27.56n {vdd} 32.5n {vdd} 32.56n 0 37.5n 0 37.56n {vdd} 42.5n {vdd} 42.56n 0 47.5n 0 47.56n {vdd} 52.5n {vdd} 52.56n 0 57.5n 0 57.56n {vdd} 62.5n {vdd} 62.56n 0 67.5n 0 67.56n {vdd} 72.5n {vdd} 72.56n 0 77.5n 0 77.56n {vdd})
-VA1 a1_src 0 PWL(0 0 12.5n 0 12.56n {vdd} 22.5n {vdd} 22.56n 0 32.5n 0 32.56n {vdd} 42.5n {vdd} 42.56n 0 52.5n 0 52.56n {vdd} 62.5n {vdd} 62.56n 0 72.5n 0 72.56n {vdd})
-VA2 a2_src 0 PWL(0 0 22.5n 0 22.56n {vdd} 42.5n {vdd} 42.56n 0 62.5n 0 62.56n {vdd})
-VA3 a3_src 0 PWL(0 0 42.5n 0 42.56n {vdd})
+* clock edges at 5, 10, ... 80 ns; LE falls 0.12 ns after each edge and stays low for 3.8 ns, the longest
+* hold; address k+1 is applied 0.3 ns after edge k and captured in the short LE window before edge k+1
+VLE le_src 0 PULSE({vdd} 0 5.12n 60p 60p 3.7n 5n)
+VA0 a0_src 0 PWL(0 0 5.30n 0 5.36n {vdd} 10.30n {vdd} 10.36n 0 15.30n 0 15.36n {vdd} 20.30n {vdd} 20.36n 0 25.30n 0 25.36n {vdd} 30.30n {vdd} 30.36n 0 35.30n 0 35.36n {vdd} 40.30n {vdd} 40.36n 0 45.30n 0 45.36n {vdd} 50.30n {vdd} 50.36n 0 55.30n 0 55.36n {vdd} 60.30n {vdd} 60.36n 0 65.30n 0 65.36n {vdd} 70.30n {vdd} 70.36n 0 75.30n 0 75.36n {vdd})
+VA1 a1_src 0 PWL(0 0 10.30n 0 10.36n {vdd} 20.30n {vdd} 20.36n 0 30.30n 0 30.36n {vdd} 40.30n {vdd} 40.36n 0 50.30n 0 50.36n {vdd} 60.30n {vdd} 60.36n 0 70.30n 0 70.36n {vdd})
+VA2 a2_src 0 PWL(0 0 20.30n 0 20.36n {vdd} 40.30n {vdd} 40.36n 0 60.30n 0 60.36n {vdd})
+VA3 a3_src 0 PWL(0 0 40.30n 0 40.36n {vdd})
 
-XBCLK clk_src CLK VDDB 0 source_buffer
+XBLE le_src LE VDDB 0 source_buffer
 XBA0 a0_src A0 VDDB 0 source_buffer
 XBA1 a1_src A1 VDDB 0 source_buffer
 XBA2 a2_src A2 VDDB 0 source_buffer
 XBA3 a3_src A3 VDDB 0 source_buffer
 
-X1 A3 A2 A1 A0 CLK SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 VDD 0 row_decoder
+X1 A3 A2 A1 A0 LE SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 VDD 0 row_decoder
 
 * each select drives its own wordline driver, idle
 XW0 SEL0 0 0 WL0 RSEL0 MLPRE_N0 0 VDD VWL 0 wordline_driver
@@ -46,16 +47,21 @@ XW15 SEL15 0 0 WL15 RSEL15 MLPRE_N15 0 VDD VWL 0 wordline_driver
 
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(A0) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10) v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15)
-tran 20p 82n
+save v(VDD) v(LE) v(A0) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10) v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15)
+tran 20p 85n
 let supply = v(VDD)[0]
 let vh = supply/2
 let errors = 0
 
-* one sample per cycle, 1 ns after the edge that captured address k
-let k = 0
-while k < 16
+* two samples per cycle while LE holds address k, 1 ns and 3.7 ns after the edge, with the next
+* address already on the pins
+let sample = 0
+while sample < 32
+  let k = floor(sample / 2)
   let ts = 6n + 5n * k
+  if sample % 2 eq 1
+    let ts = 8.7n + 5n * k
+  end
   meas tran s0 find v(SEL0) at=$&ts
   meas tran s1 find v(SEL1) at=$&ts
   meas tran s2 find v(SEL2) at=$&ts
@@ -98,15 +104,15 @@ while k < 16
     end
     let row = row + 1
   end
-  let k = k + 1
+  let sample = sample + 1
 end
 
-* address to select delay, address 5 rising; the latch is transparent while CLK is low,
-* so the select must settle inside the low half, before the edge that uses it
+* address to select delay, address 5 rising while LE is high; the select must settle before the
+* edge that uses it
 let select_delay = -1
-meas tran select_delay trig v(A0) val=$&vh rise=3 targ v(SEL5) val=$&vh rise=1
+meas tran select_delay trig v(LE) val=$&vh rise=5 targ v(SEL5) val=$&vh rise=1
 let delay_ps = 1e12 * select_delay
-if select_delay < 0 or select_delay gt 2n
+if select_delay < 0 or select_delay gt 1n
   let errors = errors + 1
 end
 
