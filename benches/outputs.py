@@ -13,6 +13,7 @@ import waves as w  # noqa: E402
 
 ROWS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.2
+STROBE_LEAD_NS = 0.05
 NS = 1e-9
 
 
@@ -109,6 +110,44 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
     return result
 
 
+def read_levels(schedule, waves, vdd):
+    """Worst lines of all reads just before SAE rises: the highest discharged
+    line, the lowest undischarged one, and the smallest margin each way
+    against VREF at the same moment. The sense amplifiers kick VREF on the
+    SAE edge itself, so the sample is taken 50 ps before SAE reaches 10% of
+    VDD."""
+    time = w.vector(waves, "time")
+    period = schedule["period_ns"] * NS
+    levels = {"discharged_max_v": None, "undischarged_min_v": None, "vref_v": None,
+              "discharged_margin_v": None, "undischarged_margin_v": None}
+
+    def keep(name, value, pick):
+        levels[name] = value if levels[name] is None else pick(levels[name], value)
+
+    for operation in schedule["operations"]:
+        if operation["kind"] != "read":
+            continue
+        edge = operation["edge_ns"] * NS
+        strobe = w.crossing(time, w.vector(waves, "sae"), 0.1 * vdd, "rise", edge, edge + period)
+        if strobe is None:
+            raise ValueError(f"read at {operation['edge_ns']} ns: no SAE")
+        strobe -= STROBE_LEAD_NS * NS
+        vref = w.value_at(time, w.vector(waves, "vref"), strobe)
+        keep("vref_v", vref, min)
+        for column, (q, qm) in enumerate(operation["data"]):
+            bit = w.value_at(time, w.vector(waves, f"bit{column}"), strobe)
+            nbit = w.value_at(time, w.vector(waves, f"nbit{column}"), strobe)
+            discharged = [bit] if q else [] if qm else [nbit]
+            kept = [nbit] if q else [bit, nbit] if qm else [bit]
+            for level in discharged:
+                keep("discharged_max_v", level, max)
+                keep("discharged_margin_v", vref - level, min)
+            for level in kept:
+                keep("undischarged_min_v", level, min)
+                keep("undischarged_margin_v", level - vref, min)
+    return levels
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}" if value is not None else f"{name} = nan")
 
@@ -161,6 +200,9 @@ def main():
         figure("errors", result["errors"])
     if result["reads"]:
         figure("read_errors", result["read_errors"])
+    if result["reads"] and "sae" in waves and "bit0" in waves:
+        for name, value in read_levels(schedule, waves, vdd).items():
+            figure(name, value)
     if trip is not None:
         figure("trip_v", trip)
         figure("margin_ps", result["margin_ps"])

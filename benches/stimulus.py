@@ -267,7 +267,27 @@ def trim_sweep():
     return program
 
 
-PROGRAMS = {"search": whole_pattern, "cutoff": window_fills, "trim": trim_sweep}
+READ_ROWS = {
+    2: "1" * 16,
+    6: "0" * 16,
+    9: "X" * 16,
+    13: "10X01X110X0X1001",
+}
+
+
+def read_rows():
+    """A few rows written, then each read: all 1 (16 lines discharged at
+    once), all 0, all X beside them, and a mixed row."""
+    program = Program()
+    program.idle()
+    for row, word in READ_ROWS.items():
+        program.write(row, word)
+    for row in READ_ROWS:
+        program.read(row)
+    return program
+
+
+PROGRAMS = {"search": whole_pattern, "cutoff": window_fills, "trim": trim_sweep, "read": read_rows}
 
 if __name__ == "__main__":
     name, stem = sys.argv[1], sys.argv[2]

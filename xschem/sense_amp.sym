@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 80 100 80 {}
-L 4 -100 -20 -100 80 {}
-L 4 100 -20 100 80 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=BIT dir=in}
-L 7 -120 0 -100 0 {}
-T {BIT} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=NBIT dir=in}
-L 7 -120 20 -100 20 {}
-T {NBIT} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=VREF dir=in}
-L 7 -120 40 -100 40 {}
-T {VREF} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=SAE dir=in}
-L 7 -120 60 -100 60 {}
-T {SAE} -95 54 0 0 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=Q dir=out}
-L 7 100 0 120 0 {}
-T {Q} 95 -6 0 1 0.15 0.15 {}
-B 5 117.5 17.5 122.5 22.5 {name=QM dir=out}
-L 7 100 20 120 20 {}
-T {QM} 95 14 0 1 0.15 0.15 {}
-B 5 117.5 37.5 122.5 42.5 {name=VDD dir=inout}
-L 7 100 40 120 40 {}
-T {VDD} 95 34 0 1 0.15 0.15 {}
-B 5 117.5 57.5 122.5 62.5 {name=VSS dir=inout}
-L 7 100 60 120 60 {}
-T {VSS} 95 54 0 1 0.15 0.15 {}
-T {@symname} -60 85 0 0 0.2 0.2 {}
-T {@name} -100 -40 0 0 0.2 0.2 {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -20 -60 80 {}
+L 4 60 -20 60 80 {}
+T {@symname} -50 -45 0 0 0.25 0.25 {}
+T {@name} -50 85 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=BIT dir=in}
+L 7 -80 0 -60 0 {}
+T {BIT} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=NBIT dir=in}
+L 7 -80 20 -60 20 {}
+T {NBIT} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VREF dir=in}
+L 7 -80 40 -60 40 {}
+T {VREF} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}
+L 7 -80 60 -60 60 {}
+T {SAE} -55 54 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=Q dir=out}
+L 7 60 0 80 0 {}
+T {Q} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=QM dir=out}
+L 7 60 20 80 20 {}
+T {QM} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
+L 7 60 40 80 40 {}
+T {VDD} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+L 7 60 60 80 60 {}
+T {VSS} 55 54 0 1 0.15 0.15 {}
