@@ -8,7 +8,7 @@ NETLIST_DIR := $(BUILD)/xschem
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(NETLIST_DIR)/%.spice,$(SCHEMATICS))
-STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc $(BUILD)/stimulus/retention.inc
+STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc $(BUILD)/stimulus/retention.inc $(BUILD)/stimulus/read.inc
 CASES := $(wildcard tests/cases/*.txt)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {W 0.6u: recharges about 40 fF of ML well inside 1 ns} 90 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MRD
 l=0.13u
-w=2u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -20 110 0 0 {name=l5 sig_type=std_logic lab=RSEL}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l6 sig_type=std_logic lab=ML}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {W 2u: sinks up to 16 discharging bit lines in a read} 90 100 0 0 0.15 0.15 {}
+T {W 6u: holds ML near 0.1 V against 16 discharging bit lines, so a read senses within about 1 ns} 90 100 0 0 0.15 0.15 {}
 T {cut-off and sense node precharge} 640 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MCN
 l=0.13u
