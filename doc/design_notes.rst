@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a design failure met while building the first whole circuit, with
-its cause and its fix. Figures are from the schematic at tt unless a corner is
+Each note is a design failure met while building the circuit, with its cause
+and its fix. Figures are from the schematic at tt unless a corner is
 named, from the block's own bench run with ``signoff sim``.
 
 Cell and match sensing
@@ -172,15 +172,16 @@ Full-match row collapses before the cut-off
    point, and the trim delay is at least 463 ps at code 000 including the
    guard, against the 150 ps guard plus a small fixed part of the plan. The
    window between the slowest single-trit trip and the earliest droop is
-   only about 0.2 ns at tt. Open: it needs a faster replica detector and
-   trim path, or a cell and line design with a wider window.
+   only about 0.2 ns at tt. Fixed in the second circuit by keepers on the
+   held lines (below).
 
 Read path returns X
    In the search bench at tt, 175 of the 272 trits read back wrong, mostly as
    Q = 0, QM = 1 where a 1 or 0 is stored, so the selected row did not
    discharge its lines before SAE. The readout block bench passes with lines
    driven from sources, so the fault is in the assembly (read select, match
-   line release or sense timing). The cause is not traced yet. Open.
+   line release or sense timing). Traced and fixed in the second circuit
+   (below, "Read returns X").
 
 Energy per search over budget
    The search bench gives 9.0 pJ per search at tt against 3.5 pJ. With most
@@ -193,3 +194,131 @@ Sign-off run too long
    trim search of about 18 min, and the trimmed bench runs seven more. The
    trim searches found no passing code at any corner (spread fill), so no
    macro run at a chosen code was made. Open.
+
+Second circuit: held search lines
+---------------------------------
+
+These notes come from the block benches and the cutoff, read and search
+benches run with ``signoff sim`` while the keepers, the latch enable and the
+new sense stage went in. Figures are at tt unless a corner is named.
+
+Run latch not set
+   The first cut of the new control set its run latch with a 150 ps start
+   pulse, but the latch node drove about 30 fF of timers, pass gates and
+   phase gates from a 1.2u PMOS and reached only 0.74 V, so every operation
+   collapsed. The latch node now drives only LE and two gates, the other
+   loads hang on a buffered copy, and the pulse is stretched with L 0.5u
+   inverters (control bench).
+
+WEP never rose in the macro
+   The wordline pulse gate took WE, which rises slowly under the 16 write
+   stages (about 350 fF). The pulse window closed before WE was up, so
+   nothing was written and every match line drooped alike in the cutoff
+   bench. WEP now takes the write op from a small inverter of its own, and
+   the WE driver is 16u/8u.
+
+Tap 3 of the wrong polarity
+   The first inverter after the tap 3 ramp was named as the complement, so a
+   read ended at once and the wordline pulse took tap 3 instead of its
+   inverse. The names were swapped.
+
+Pull-downs held after DONE
+   SE fell 318 ps after DONE, through a NAND with 1u PMOS into the 15u SE
+   driver. The NAND was widened and a 3u NMOS on SE now takes DONE directly,
+   so SE falls about 160 ps after DONE and the keepers stop feeding the
+   mismatching rows that much earlier.
+
+Slow end of a search
+   CUT to PRE_N took 821 ps through two delay stages after CUT_N and a NOR
+   and two inverters after LE. The end now comes straight from CUT_N and
+   PRE_N from the run latch through one NAND and the driver: 450 ps at tt,
+   728 ps at ss_cold, of which the match latches need about 150 ps.
+
+Replica rewrite too close to the next edge
+   With an 0.8 ns rewrite pulse RWP ended 4.8 ns after the edge at ss_cold in
+   the control bench. The pulse is now 0.55 ns at tt (0.71 ns at ss_cold).
+   After a write at ss_cold the pulse still ends about 4.6 ns after the
+   edge, which is listed for the corners.
+
+Control bench measured against 0 V
+   The bench took its VDD/2 from the last value of CLK, which is 0 V, and
+   every measure failed. It now takes it from VDD.
+
+Keeper gate disturbed by the input
+   The first latch of the new column driver fed the keeper gate from a weakly held node, and D
+   changing 0.3 ns after the edge dipped that node by 0.4 V. A jam latch with
+   a normal feedback inverter fixed it, and the select logic now takes only
+   strongly driven nodes (column bench).
+
+Write pull-down raced WE
+   Gating the write pull-down by the up gate let a written-high BIT fall to
+   0.06 V before it recovered (480 ps settling). The low device now takes a
+   latched level only.
+
+Weak low of a PMOS-only select
+   A PMOS pass device for the X select left about 0.4 V on the up gates in an
+   X write, which half-opened both keepers. It is now a full transmission
+   gate.
+
+Held line dipped when SE rose
+   A held line shared charge with a pull-down tail left low by an earlier
+   search and dipped by 0.19 V. The low device now sits on the line side of
+   the stack.
+
+Address latch with an NMOS pass device
+   It could not lift its node above about 0.45 V at ss_cold. The address
+   latch now uses transmission gates (decoder bench at tt, ss_cold, sf_cold
+   and ff_hot).
+
+Trim codes out of order
+   Every trim load had the same 0.5u switch, so the larger loads lagged the
+   ramp, code 3 came later than code 4 and the guard was only 60 ps. The
+   switches now scale with their load at 0.4u a unit, and the steps are
+   within 2.3 ps of a straight line at tt (trim bench).
+
+Sense trip out of reach for one inverter
+   A single high-trip lv inverter (2u PMOS against a long NMOS) gave 0.83 V
+   at fs_hot, where the held-line knee plus 0.1 V is 0.86 V. The trip is now
+   set by a stage with a 3u PMOS against two starved NMOS in series, and two
+   buffers drive MISS. Its output dipped to about -0.2 V by coupling from the
+   wide PMOS, which a shared-drain layout of the PMOS and a small next stage
+   reduced. The stage still takes 241 ps from the crossing to MISS at tt
+   (475 ps at ss_cold) against 100 ps, because at a trip that high the PMOS
+   is barely on. Open.
+
+Sense node lagging the match line
+   Both halves of the cut-off gate are weak in mid-swing, so SN lagged ML by
+   up to 0.16 V at ss_cold. A 2u/2u gate with its shared drain on SN brought
+   the ss_cold sense time from 558 ps to 475 ps.
+
+Read returns X
+   SAE rose only 0.86 ns after REP while a row discharging 16 lines needs
+   about 1.3 ns to take them 0.1 V below VREF with the 2u read pull-down, and
+   REP fell during the decision. The 32 VREF inputs also kicked VREF down by
+   about 0.2 V when SAE rose. The sense amplifier now has one latch a line
+   against VREF and a dummy device that returns the kickback charge, the read
+   pull-down is 6u, and the control gives SAE 1.07 ns after REP and holds REP
+   1.3 ns past it at tt (control bench). The read deck reads every row right
+   at tt (read bench: 0 wrong trits, discharged lines at 0.45 V against VREF
+   at 0.90 V).
+
+Mask comparator of the first sense amplifier
+   Stacking BIT over NBIT against VDD over VREF did not compare each line
+   with VREF, so its threshold depended on which line was low. It was
+   replaced by two separate latches.
+
+Wordline driver unchanged
+   A half-latch shifter of five hv devices fell in 229 to 290 ps at tt, but
+   at sf_cold its 1.08 V stack could not beat the PMOS and the wordline never
+   rose. The old driver stays, with its 503 ps fall, and the wordline bench
+   shows that the rail's energy in a search comes from the replica's own
+   driver (0.97 pJ at tt). Open.
+
+Solver settings
+   On the cutoff bench KLU took 17 % less CPU than the default solver for the
+   same iterations and waveforms within 0.5 uV. A charge tolerance of 1e-13
+   halved the iterations (5,694 against 8,177) and removed nearly every
+   rejected time point. Against a run at reltol 1e-4, the differences
+   between a cut-off edge and a sense crossing moved by 3 to 8 ps at reltol
+   1e-3 and by 7 to 10 ps with the charge tolerance added, so both are now
+   the project's settings.
