@@ -26,7 +26,8 @@ save v(clk) v(xdut.vref) v(xdut.sae) v(xdut.xcore.rep) v(xdut.ren)
 + v(q14) v(q15)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(qm7) v(qm8) v(qm9) v(qm10) v(qm11)
 + v(qm12) v(qm13) v(qm14) v(qm15)
-tran 50p $&tstop uic
+* the step is bounded at 75 ps: with the project's charge tolerance the bound sets the accuracy
+tran 50p $&tstop 0 75p uic
 
 let vref = v(xdut.vref)
 let sae = v(xdut.sae)

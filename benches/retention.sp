@@ -13,6 +13,12 @@ VWL VWL 0 {vwl}
 * bench pull-down on BIT0 while HOLD is high; 8u outpulls the idle line precharge
 XMhold BIT0 HOLD 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 
+* The project's charge tolerance leaves the time step to its bound, which would
+* cost 70,000 points over the holds. This deck takes the default tolerance
+* back, so the truncation error sets the step and the quiet holds take steps
+* of up to 5 ns.
+.option chgtol=1e-14
+
 .control
 set num_threads=1
 save v(clk) v(xdut.cut) v(xdut.cut_n)
@@ -34,13 +40,16 @@ save v(clk) v(xdut.cut) v(xdut.cut_n)
 + v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense.sn)
 + v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense.sn)
 + v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense.sn)
-+ v(xdut.xarray.xrow0.xcell0.sb1)
-* the holds need no fine steps, so the step is bounded at 1 ns, not by the print step
-tran 50p $&tstop 0 1n uic
++ v(xdut.xarray.xrow0.xcell0.sb1) v(bit0)
+tran 50p $&tstop 0 5n uic
 
-* stored 1 at the end of the holds
+* stored 1 at the end of the holds, and its bit line on average over them
 meas tran sb1_held find v(xdut.xarray.xrow0.xcell0.sb1) at=$&held_stop
+meas tran sb1_written find v(xdut.xarray.xrow0.xcell0.sb1) at=$&held_start
+meas tran bit0_held avg v(bit0) from=$&held_start to=$&held_stop
+echo "sb1_written_v = $&sb1_written"
 echo "sb1_held_v = $&sb1_held"
+echo "bit0_held_v = $&bit0_held"
 
 let cut = v(xdut.cut)
 let cut_n = v(xdut.cut_n)

@@ -34,7 +34,8 @@ save v(clk) v(xdut.xcore.cut) v(xdut.xcore.cut_n) i(VWL)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(qm7) v(qm8) v(qm9) v(qm10) v(qm11) v(qm12) v(qm13) v(qm14) v(qm15)
-tran 50p $&tstop uic
+* the step is bounded at 75 ps: with the project's charge tolerance the bound sets the accuracy
+tran 50p $&tstop 0 75p uic
 
 * energy per search over the 16 pattern keys, by block group and from the wordline rail
 meas tran charge_array integ i(VDD_array) from=$&energy_start to=$&energy_stop

@@ -253,12 +253,18 @@ def window_fills(code=DEFAULT_CODE):
 
 
 def trim_sweep():
-    """Each fill written once, then its keys searched at every code, with and
-    without EARLY. The code pins change between searches like any input."""
+    """Each fill written once, then searched at every code, with and without
+    EARLY. The code pins change between searches like any input.
+
+    The single fill is searched with the key that flips column 7, so 15 rows
+    mismatch in that one column and discharge into one search line: that is
+    the slowest single-trit case (the cutoff bench at tt puts its crossing
+    about 450 ps after the lone single-trit row's). The spread fill with the
+    full-match key gives the earliest droop."""
     program = Program(core=True)
     program.idle()
     full, flipped = case("keys_fill", 2)
-    for fill, keys in (("fill_single", [(full, "single"), (flipped, "column")]),
+    for fill, keys in (("fill_single", [(flipped, "column")]),
                        ("fill_spread", [(full, "spread")])):
         program.write_fill(case(fill, 16))
         for code in range(8):
