@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l17 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {W 0.6u: drives the BIT low select and the feedback} 90 430 0 0 0.15 0.15 {}
+T {W 0.6u: drives the NBIT pull-down gate} 90 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=Mn_data_n
 l=0.13u
 w=0.4u
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} -20 550 0 0 {name=l21 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l22 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {W 0.4u: drives the BIT low select and the feedback} 90 540 0 0 0.15 0.15 {}
+T {W 0.4u: drives the NBIT pull-down gate} 90 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mp_hold_data
 l=0.13u
 w=0.3u
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l25 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l27 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {W 0.3u: drives the NBIT low select, the pass gate still wins} 90 650 0 0 0.15 0.15 {}
+T {W 0.3u: holds data, the pass gate still wins} 90 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 770 0 0 {name=Mn_hold_data
 l=0.13u
 w=0.2u
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} -20 770 0 0 {name=l29 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l30 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {W 0.2u: drives the NBIT low select, the pass gate still wins} 90 760 0 0 0.15 0.15 {}
+T {W 0.2u: holds data, the pass gate still wins} 90 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mn_pass_mask
 l=0.13u
 w=0.6u
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 20 1210 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {W 0.4u: drives four select gates} 90 1200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Mp_hold_mask
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -183,10 +183,10 @@ C {devices/lab_pin.sym} -20 1320 0 0 {name=l49 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l51 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {W 0.2u: holds mask against coupling from M} 90 1310 0 0 0.15 0.15 {}
+T {W 0.3u: holds mask, the pass gate still wins} 90 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=Mn_hold_mask
 l=0.13u
-w=0.15u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} -20 1430 0 0 {name=l53 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l54 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 20 1460 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {minimum: the pass gate still wins} 90 1420 0 0 0.15 0.15 {}
+T {W 0.2u: holds mask, the pass gate still wins} 90 1420 0 0 0.15 0.15 {}
 T {low select} 640 -90 0 0 0.3 0.3 {}
 T {low is data_n for a 1 or 0 and WE for X, so X keeps both lines in a search and writes both low} 640 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=Mn_select_bit
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 680 280 0 0 {name=l65 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l66 sig_type=std_logic lab=low_bit}
 C {devices/lab_pin.sym} 720 310 0 1 {name=l67 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {W 1u: X write-down on soon after WE, before the keeper glitch grows} 790 270 0 0 0.15 0.15 {}
+T {W 1u: X write-down on soon after WE} 790 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 390 0 0 {name=Mp_mask_bit
 l=0.13u
 w=1u
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 680 390 0 0 {name=l69 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 720 360 0 1 {name=l70 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 720 420 0 1 {name=l71 sig_type=std_logic lab=low_bit}
 C {devices/lab_pin.sym} 720 390 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {W 1u: X write-down on soon after WE, before the keeper glitch grows} 790 380 0 0 0.15 0.15 {}
+T {W 1u: X write-down on soon after WE} 790 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=Mn_select_nbit
 l=0.13u
 w=0.3u
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 680 720 0 0 {name=l81 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 720 690 0 1 {name=l82 sig_type=std_logic lab=low_nbit}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l83 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 720 720 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {W 1u: X write-down on soon after WE, before the keeper glitch grows} 790 710 0 0 0.15 0.15 {}
+T {W 1u: X write-down on soon after WE} 790 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 830 0 0 {name=Mp_mask_nbit
 l=0.13u
 w=1u
@@ -302,8 +302,89 @@ C {devices/lab_pin.sym} 680 830 0 0 {name=l85 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l86 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 720 860 0 1 {name=l87 sig_type=std_logic lab=low_nbit}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {W 1u: X write-down on soon after WE, before the keeper glitch grows} 790 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 940 0 0 {name=Mp_flip_bit
+T {W 1u: X write-down on soon after WE} 790 820 0 0 0.15 0.15 {}
+T {keeper gates} 1340 -90 0 0 0.3 0.3 {}
+T {keep_n falls in a search where its line is held and floats high where the line is pulled} 1340 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=Mp_keep_off_bit
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 60 0 0 {name=l89 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l91 sig_type=std_logic lab=keep_bit_n}
+C {devices/lab_pin.sym} 1420 60 0 1 {name=l92 sig_type=std_logic lab=VDD}
+T {W 0.4u: keeper off within 0.1 ns of SE falling} 1490 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 170 0 0 {name=Mp_keep_off_nbit
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 170 0 0 {name=l93 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} 1420 140 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l95 sig_type=std_logic lab=keep_nbit_n}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l96 sig_type=std_logic lab=VDD}
+T {W 0.4u: keeper off within 0.1 ns of SE falling} 1490 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 280 0 0 {name=Mn_keep_bit
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 280 0 0 {name=l97 sig_type=std_logic lab=data}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l98 sig_type=std_logic lab=keep_bit_n}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l99 sig_type=std_logic lab=keep_s}
+C {devices/lab_pin.sym} 1420 280 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {W 0.6u: keeper on within 0.1 ns of SE} 1490 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 390 0 0 {name=Mn_keep_nbit
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 390 0 0 {name=l101 sig_type=std_logic lab=data_n}
+C {devices/lab_pin.sym} 1420 360 0 1 {name=l102 sig_type=std_logic lab=keep_nbit_n}
+C {devices/lab_pin.sym} 1420 420 0 1 {name=l103 sig_type=std_logic lab=keep_s}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {W 0.6u: keeper on within 0.1 ns of SE} 1490 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=Mn_keep_mask
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l105 sig_type=std_logic lab=mask}
+C {devices/lab_pin.sym} 1420 470 0 1 {name=l106 sig_type=std_logic lab=keep_bit_n}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=l107 sig_type=std_logic lab=keep_nbit_n}
+C {devices/lab_pin.sym} 1420 500 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {W 0.6u: joins both gates for X} 1490 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 610 0 0 {name=Mn_keep_search
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 610 0 0 {name=l109 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} 1420 580 0 1 {name=l110 sig_type=std_logic lab=keep_s}
+C {devices/lab_pin.sym} 1420 640 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 610 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {W 0.8u: carries one or both keeper gates} 1490 600 0 0 0.15 0.15 {}
+T {write-up gates} 2040 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mp_up_off_bit
 l=0.13u
 w=0.6u
 ng=1
@@ -311,25 +392,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 940 0 0 {name=l89 sig_type=std_logic lab=low_bit}
-C {devices/lab_pin.sym} 720 910 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 970 0 1 {name=l91 sig_type=std_logic lab=high_bit}
-C {devices/lab_pin.sym} 720 940 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {W 0.6u: drives two up-gate inputs} 790 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1050 0 0 {name=Mn_flip_bit
-l=0.13u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 1050 0 0 {name=l93 sig_type=std_logic lab=low_bit}
-C {devices/lab_pin.sym} 720 1020 0 1 {name=l94 sig_type=std_logic lab=high_bit}
-C {devices/lab_pin.sym} 720 1080 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 1050 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {W 0.4u: drives two up-gate inputs} 790 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1160 0 0 {name=Mp_flip_nbit
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l113 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l115 sig_type=std_logic lab=up_bit_n}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {W 0.6u: write-up off soon after WE falls} 2190 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 110 0 0 {name=Mp_up_off_nbit
 l=0.13u
 w=0.6u
 ng=1
@@ -337,66 +405,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 1160 0 0 {name=l97 sig_type=std_logic lab=low_nbit}
-C {devices/lab_pin.sym} 720 1130 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1190 0 1 {name=l99 sig_type=std_logic lab=high_nbit}
-C {devices/lab_pin.sym} 720 1160 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {W 0.6u: drives two up-gate inputs} 790 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1270 0 0 {name=Mn_flip_nbit
-l=0.13u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 1270 0 0 {name=l101 sig_type=std_logic lab=low_nbit}
-C {devices/lab_pin.sym} 720 1240 0 1 {name=l102 sig_type=std_logic lab=high_nbit}
-C {devices/lab_pin.sym} 720 1300 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 1270 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {W 0.4u: drives two up-gate inputs} 790 1260 0 0 0.15 0.15 {}
-T {up gates} 1340 -90 0 0 0.3 0.3 {}
-T {up_n is low while SE or WE is high and the line is to be high} 1340 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=Mp_high_bit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 60 0 0 {name=l105 sig_type=std_logic lab=high_bit}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 90 0 1 {name=l107 sig_type=std_logic lab=up_bit_n}
-C {devices/lab_pin.sym} 1420 60 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up when high is low} 1490 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 170 0 0 {name=Mp_search_bit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 170 0 0 {name=l109 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} 1420 140 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l111 sig_type=std_logic lab=up_bit_s}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up, series with the WE device, the keeper may run into the precharge} 1490 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 280 0 0 {name=Mp_write_bit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 280 0 0 {name=l113 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 1420 250 0 1 {name=l114 sig_type=std_logic lab=up_bit_s}
-C {devices/lab_pin.sym} 1420 310 0 1 {name=l115 sig_type=std_logic lab=up_bit_n}
-C {devices/lab_pin.sym} 1420 280 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up, series with the SE device} 1490 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 390 0 0 {name=Mn_high_bit
+C {devices/lab_pin.sym} 2080 110 0 0 {name=l117 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 2120 80 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 140 0 1 {name=l119 sig_type=std_logic lab=up_nbit_n}
+C {devices/lab_pin.sym} 2120 110 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {W 0.6u: write-up off soon after WE falls} 2190 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=Mn_up_bit
 l=0.13u
 w=1.5u
 ng=1
@@ -404,51 +418,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 390 0 0 {name=l117 sig_type=std_logic lab=high_bit}
-C {devices/lab_pin.sym} 1420 360 0 1 {name=l118 sig_type=std_logic lab=up_bit_n}
-C {devices/lab_pin.sym} 1420 420 0 1 {name=l119 sig_type=std_logic lab=enable_s}
-C {devices/lab_pin.sym} 1420 390 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {W 1.5u: keeper on within 50 ps of SE at tt} 1490 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=Mp_high_nbit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l121 sig_type=std_logic lab=high_nbit}
-C {devices/lab_pin.sym} 1420 470 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 530 0 1 {name=l123 sig_type=std_logic lab=up_nbit_n}
-C {devices/lab_pin.sym} 1420 500 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up when high is low} 1490 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 610 0 0 {name=Mp_search_nbit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 610 0 0 {name=l125 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} 1420 580 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 640 0 1 {name=l127 sig_type=std_logic lab=up_nbit_s}
-C {devices/lab_pin.sym} 1420 610 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up, series with the WE device, the keeper may run into the precharge} 1490 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=Mp_write_nbit
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 720 0 0 {name=l129 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 1420 690 0 1 {name=l130 sig_type=std_logic lab=up_nbit_s}
-C {devices/lab_pin.sym} 1420 750 0 1 {name=l131 sig_type=std_logic lab=up_nbit_n}
-C {devices/lab_pin.sym} 1420 720 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {W 1u: idle pull-up, series with the SE device} 1490 710 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 830 0 0 {name=Mn_high_nbit
+C {devices/lab_pin.sym} 2080 220 0 0 {name=l121 sig_type=std_logic lab=data}
+C {devices/lab_pin.sym} 2120 190 0 1 {name=l122 sig_type=std_logic lab=up_bit_n}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l123 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 2120 220 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {W 1.5u: write-up on within 0.1 ns of WE} 2190 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 330 0 0 {name=Mn_up_nbit
 l=0.13u
 w=1.5u
 ng=1
@@ -456,12 +431,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 830 0 0 {name=l133 sig_type=std_logic lab=high_nbit}
-C {devices/lab_pin.sym} 1420 800 0 1 {name=l134 sig_type=std_logic lab=up_nbit_n}
-C {devices/lab_pin.sym} 1420 860 0 1 {name=l135 sig_type=std_logic lab=enable_s}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {W 1.5u: keeper on within 50 ps of SE at tt} 1490 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 940 0 0 {name=Mn_enable_search
+C {devices/lab_pin.sym} 2080 330 0 0 {name=l125 sig_type=std_logic lab=data_n}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l126 sig_type=std_logic lab=up_nbit_n}
+C {devices/lab_pin.sym} 2120 360 0 1 {name=l127 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {W 1.5u: write-up on within 0.1 ns of WE} 2190 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_up_write
 l=0.13u
 w=1.5u
 ng=1
@@ -469,26 +444,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 940 0 0 {name=l137 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} 1420 910 0 1 {name=l138 sig_type=std_logic lab=enable_s}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 940 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {W 1.5u: carries both up gates for X} 1490 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1050 0 0 {name=Mn_enable_write
+C {devices/lab_pin.sym} 2080 440 0 0 {name=l129 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 2120 410 0 1 {name=l130 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l131 sig_type=std_logic lab=up_m}
+C {devices/lab_pin.sym} 2120 440 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {W 1.5u: write-up on within 0.1 ns of WE} 2190 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 550 0 0 {name=Mn_up_mask
 l=0.13u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 1050 0 0 {name=l141 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 1420 1020 0 1 {name=l142 sig_type=std_logic lab=enable_s}
-C {devices/lab_pin.sym} 1420 1080 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 1050 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {W 2u: carries the up gate of the written high} 1490 1040 0 0 0.15 0.15 {}
-T {line drivers} 2040 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mprecharge_bit
+C {devices/lab_pin.sym} 2080 550 0 0 {name=l133 sig_type=std_logic lab=mask_n}
+C {devices/lab_pin.sym} 2120 520 0 1 {name=l134 sig_type=std_logic lab=up_m}
+C {devices/lab_pin.sym} 2120 580 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {W 1.5u: no write-up for X} 2190 540 0 0 0.15 0.15 {}
+T {line drivers} 2740 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=Mprecharge_bit
 l=0.13u
 w=1.5u
 ng=1
@@ -496,12 +471,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l145 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l146 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l147 sig_type=std_logic lab=BIT}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l148 sig_type=std_logic lab=VDD}
-T {W 1.5u: line back to VDD within 1 ns of DONE at ss_cold} 2190 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 110 0 0 {name=Mprecharge_nbit
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l137 sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l139 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {W 1.5u: line back to VDD within 1 ns of DONE at ss_cold} 2890 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 110 0 0 {name=Mprecharge_nbit
 l=0.13u
 w=1.5u
 ng=1
@@ -509,40 +484,67 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 110 0 0 {name=l149 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 2120 80 0 1 {name=l150 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 140 0 1 {name=l151 sig_type=std_logic lab=NBIT}
-C {devices/lab_pin.sym} 2120 110 0 1 {name=l152 sig_type=std_logic lab=VDD}
-T {W 1.5u: line back to VDD within 1 ns of DONE at ss_cold} 2190 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mup_bit
+C {devices/lab_pin.sym} 2780 110 0 0 {name=l141 sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 2820 80 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 140 0 1 {name=l143 sig_type=std_logic lab=NBIT}
+C {devices/lab_pin.sym} 2820 110 0 1 {name=l144 sig_type=std_logic lab=VDD}
+T {W 1.5u: line back to VDD within 1 ns of DONE at ss_cold} 2890 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 220 0 0 {name=Mkeep_bit
 l=0.13u
-w=14u
+w=6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2780 220 0 0 {name=l145 sig_type=std_logic lab=keep_bit_n}
+C {devices/lab_pin.sym} 2820 190 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l147 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {W 6u: held line above 1.0 V under the spread-fill load at fs_hot} 2890 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 330 0 0 {name=Mkeep_nbit
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2780 330 0 0 {name=l149 sig_type=std_logic lab=keep_nbit_n}
+C {devices/lab_pin.sym} 2820 300 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 360 0 1 {name=l151 sig_type=std_logic lab=NBIT}
+C {devices/lab_pin.sym} 2820 330 0 1 {name=l152 sig_type=std_logic lab=VDD}
+T {W 6u: held line above 1.0 V under the spread-fill load at fs_hot} 2890 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 440 0 0 {name=Mup_bit
+l=0.13u
+w=12u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 220 0 0 {name=l153 sig_type=std_logic lab=up_bit_n}
-C {devices/lab_pin.sym} 2120 190 0 1 {name=l154 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 250 0 1 {name=l155 sig_type=std_logic lab=BIT}
-C {devices/lab_pin.sym} 2120 220 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {W 14u: written high within 0.1 V of VDD against the bridges, keeper at fs_hot} 2190 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 330 0 0 {name=Mup_nbit
+C {devices/lab_pin.sym} 2780 440 0 0 {name=l153 sig_type=std_logic lab=up_bit_n}
+C {devices/lab_pin.sym} 2820 410 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 470 0 1 {name=l155 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 2820 440 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {W 12u: written high within 0.15 V of VDD against the bridges at fs_hot} 2890 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 550 0 0 {name=Mup_nbit
 l=0.13u
-w=14u
+w=12u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 330 0 0 {name=l157 sig_type=std_logic lab=up_nbit_n}
-C {devices/lab_pin.sym} 2120 300 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 360 0 1 {name=l159 sig_type=std_logic lab=NBIT}
-C {devices/lab_pin.sym} 2120 330 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {W 14u: written high within 0.1 V of VDD against the bridges, keeper at fs_hot} 2190 320 0 0 0.15 0.15 {}
-T {the low device sees only latched levels and sits on the line, so a held line neither opens for a} 2040 420 0 0 0.15 0.15 {}
-T {moment when SE rises nor shares charge with a tail left low by an earlier search} 2040 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=Mlow_bit
+C {devices/lab_pin.sym} 2780 550 0 0 {name=l157 sig_type=std_logic lab=up_nbit_n}
+C {devices/lab_pin.sym} 2820 520 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 580 0 1 {name=l159 sig_type=std_logic lab=NBIT}
+C {devices/lab_pin.sym} 2820 550 0 1 {name=l160 sig_type=std_logic lab=VDD}
+T {W 12u: written high within 0.15 V of VDD against the bridges at fs_hot} 2890 540 0 0 0.15 0.15 {}
+T {pull-downs} 3440 -90 0 0 0.3 0.3 {}
+T {the low device sees only latched levels and sits on the line side, so a held line neither} 3440 -20 0 0 0.15 0.15 {}
+T {opens for a moment when SE rises nor shares charge with a tail left low by an earlier search} 3440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 120 0 0 {name=Mlow_bit
 l=0.13u
 w=6u
 ng=2
@@ -550,12 +552,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 560 0 0 {name=l161 sig_type=std_logic lab=low_bit}
-C {devices/lab_pin.sym} 2120 530 0 1 {name=l162 sig_type=std_logic lab=BIT}
-C {devices/lab_pin.sym} 2120 590 0 1 {name=l163 sig_type=std_logic lab=tail_bit}
-C {devices/lab_pin.sym} 2120 560 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {W 6u: written low against the bridges, in series with SE or WE} 2190 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 670 0 0 {name=Msearch_bit
+C {devices/lab_pin.sym} 3480 120 0 0 {name=l161 sig_type=std_logic lab=low_bit}
+C {devices/lab_pin.sym} 3520 90 0 1 {name=l162 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 3520 150 0 1 {name=l163 sig_type=std_logic lab=tail_bit}
+C {devices/lab_pin.sym} 3520 120 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {W 6u: written low against the bridges, in series with WE} 3590 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 230 0 0 {name=Msearch_bit
 l=0.13u
 w=2u
 ng=1
@@ -563,12 +565,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 670 0 0 {name=l165 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} 2120 640 0 1 {name=l166 sig_type=std_logic lab=tail_bit}
-C {devices/lab_pin.sym} 2120 700 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 670 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {W 2u: SE load, line to VDD/2 within 0.2 ns of SE at tt} 2190 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=Mwrite_bit
+C {devices/lab_pin.sym} 3480 230 0 0 {name=l165 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} 3520 200 0 1 {name=l166 sig_type=std_logic lab=tail_bit}
+C {devices/lab_pin.sym} 3520 260 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 230 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {W 2u: SE load, line to VDD/2 within 0.2 ns of SE at tt} 3590 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 340 0 0 {name=Mwrite_bit
 l=0.13u
 w=6u
 ng=2
@@ -576,12 +578,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 780 0 0 {name=l169 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l170 sig_type=std_logic lab=tail_bit}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 780 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {W 6u: written low within 0.2 V against 1 mA of bridges at fs_hot} 2190 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 890 0 0 {name=Mlow_nbit
+C {devices/lab_pin.sym} 3480 340 0 0 {name=l169 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 3520 310 0 1 {name=l170 sig_type=std_logic lab=tail_bit}
+C {devices/lab_pin.sym} 3520 370 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 340 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {W 6u: written low within 0.2 V against the bridges at fs_hot} 3590 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 450 0 0 {name=Mlow_nbit
 l=0.13u
 w=6u
 ng=2
@@ -589,12 +591,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 890 0 0 {name=l173 sig_type=std_logic lab=low_nbit}
-C {devices/lab_pin.sym} 2120 860 0 1 {name=l174 sig_type=std_logic lab=NBIT}
-C {devices/lab_pin.sym} 2120 920 0 1 {name=l175 sig_type=std_logic lab=tail_nbit}
-C {devices/lab_pin.sym} 2120 890 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {W 6u: written low against the bridges, in series with SE or WE} 2190 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=Msearch_nbit
+C {devices/lab_pin.sym} 3480 450 0 0 {name=l173 sig_type=std_logic lab=low_nbit}
+C {devices/lab_pin.sym} 3520 420 0 1 {name=l174 sig_type=std_logic lab=NBIT}
+C {devices/lab_pin.sym} 3520 480 0 1 {name=l175 sig_type=std_logic lab=tail_nbit}
+C {devices/lab_pin.sym} 3520 450 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {W 6u: written low against the bridges, in series with WE} 3590 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 560 0 0 {name=Msearch_nbit
 l=0.13u
 w=2u
 ng=1
@@ -602,12 +604,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 1000 0 0 {name=l177 sig_type=std_logic lab=SE}
-C {devices/lab_pin.sym} 2120 970 0 1 {name=l178 sig_type=std_logic lab=tail_nbit}
-C {devices/lab_pin.sym} 2120 1030 0 1 {name=l179 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1000 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {W 2u: SE load, line to VDD/2 within 0.2 ns of SE at tt} 2190 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1110 0 0 {name=Mwrite_nbit
+C {devices/lab_pin.sym} 3480 560 0 0 {name=l177 sig_type=std_logic lab=SE}
+C {devices/lab_pin.sym} 3520 530 0 1 {name=l178 sig_type=std_logic lab=tail_nbit}
+C {devices/lab_pin.sym} 3520 590 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 560 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {W 2u: SE load, line to VDD/2 within 0.2 ns of SE at tt} 3590 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 670 0 0 {name=Mwrite_nbit
 l=0.13u
 w=6u
 ng=2
@@ -615,8 +617,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 1110 0 0 {name=l181 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 2120 1080 0 1 {name=l182 sig_type=std_logic lab=tail_nbit}
-C {devices/lab_pin.sym} 2120 1140 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1110 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {W 6u: written low within 0.2 V against 1 mA of bridges at fs_hot} 2190 1100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3480 670 0 0 {name=l181 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 3520 640 0 1 {name=l182 sig_type=std_logic lab=tail_nbit}
+C {devices/lab_pin.sym} 3520 700 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 670 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {W 6u: written low within 0.2 V against the bridges at fs_hot} 3590 660 0 0 0.15 0.15 {}
