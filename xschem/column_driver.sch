@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l17 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {W 0.6u: drives the NBIT pull-down gate} 90 430 0 0 0.15 0.15 {}
+T {W 0.6u: drives the BIT select and two stack gates} 90 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=Mn_data_n
 l=0.13u
 w=0.4u
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} -20 550 0 0 {name=l21 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l22 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {W 0.4u: drives the NBIT pull-down gate} 90 540 0 0 0.15 0.15 {}
+T {W 0.4u: drives the BIT select and two stack gates} 90 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mp_hold_data
 l=0.13u
 w=0.3u
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l25 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l27 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {W 0.3u: holds data, the pass gate still wins} 90 650 0 0 0.15 0.15 {}
+T {W 0.3u: drives the NBIT select and two stack gates, the pass gate still wins} 90 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 770 0 0 {name=Mn_hold_data
 l=0.13u
 w=0.2u
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} -20 770 0 0 {name=l29 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l30 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {W 0.2u: holds data, the pass gate still wins} 90 760 0 0 0.15 0.15 {}
+T {W 0.2u: drives the NBIT select and two stack gates, the pass gate still wins} 90 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mn_pass_mask
 l=0.13u
 w=0.6u
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} -20 1320 0 0 {name=l49 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l51 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {W 0.3u: holds mask, the pass gate still wins} 90 1310 0 0 0.15 0.15 {}
+T {W 0.3u: drives four select gates and the keeper bridge, the pass gate still wins} 90 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=Mn_hold_mask
 l=0.13u
 w=0.2u
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} -20 1430 0 0 {name=l53 sig_type=std_logic lab=mask_n}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l54 sig_type=std_logic lab=mask}
 C {devices/lab_pin.sym} 20 1460 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {W 0.2u: holds mask, the pass gate still wins} 90 1420 0 0 0.15 0.15 {}
+T {W 0.2u: drives four select gates and the keeper bridge, the pass gate still wins} 90 1420 0 0 0.15 0.15 {}
 T {low select} 640 -90 0 0 0.3 0.3 {}
 T {low is data_n for a 1 or 0 and WE for X, so X keeps both lines in a search and writes both low} 640 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=Mn_select_bit
