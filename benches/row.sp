@@ -301,6 +301,10 @@ Vcut cut_src 0 pwl(
 + 0 {vdd} 25.8n {vdd} 25.9n 0 27.6n 0 27.7n {vdd})
 Vcutn cutn_src 0 pwl(
 + 0 0 25.8n 0 25.9n {vdd} 27.6n {vdd} 27.7n 0)
+
+* KLU finds the operating point of the floating storage nodes singular without a shunt
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
