@@ -13,7 +13,7 @@ C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
 T {capture window} -60 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_WINDOW
 l=0.13u
-w=1.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=CUT}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=PRE_N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=WINDOW}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {fed from PRE_N, so the window shuts when the precharge starts even with CUT still low} 90 -10 0 0 0.15 0.15 {}
+T {fed from PRE_N, so the window closes when the precharge starts even with CUT still low} 90 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MN_WINDOW
 l=0.13u
 w=0.3u
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MP_WINDOW_N
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,10 +48,9 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l9 sig_type=std_logic lab=WINDOW}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l11 sig_type=std_logic lab=WINDOW_N}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {W 1u: opens the PMOS half early, a miss is carried by it} 90 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 330 0 0 {name=MN_WINDOW_N
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -61,10 +60,11 @@ C {devices/lab_pin.sym} -20 330 0 0 {name=l13 sig_type=std_logic lab=WINDOW}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l14 sig_type=std_logic lab=WINDOW_N}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {W 0.3u: its input sits near 0.4 V while PRE_N is low and CUT still low} 90 320 0 0 0.15 0.15 {}
 T {capture switch} 640 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN_CAPTURE
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l17 sig_type=std_logic lab=WINDOW}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l18 sig_type=std_logic lab=HELD_N}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l19 sig_type=std_logic lab=MISS}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {W 1u: overrides the weak feedback within about 50 ps} 790 -10 0 0 0.15 0.15 {}
+T {W 0.6u: overrides the weak feedback within about 50 ps} 790 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 110 0 0 {name=MP_CAPTURE
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
