@@ -129,10 +129,11 @@ Second review
        15 matching rows.
      - high
      - The fill (``tests/cases/fill_spread.txt``) is in the cutoff bench, in
-       the trim search of the trimmed, margin and retention benches, and in
-       the own rows match_level_default and window_errors_default.
-     - cutoff bench: row 0 of the fill reads as a miss and its match line
-       reaches 0.0 V before the cut-off. Open, listed.
+       the trim search of the trimmed and margin benches, and in the own rows
+       match_level_default and window_errors_default.
+     - cutoff bench: with the keepers of the second circuit the fill reads
+       right at the default code, and its full-match line stays at 1.18 V up
+       to the cut-off (it was 0.0 V with floating lines).
    * - 2
      - Trimming again at every supply and temperature hides that one static
        code must serve the whole range.
@@ -141,7 +142,7 @@ Second review
        1.20 V, 27 C and VWL 2.50 V, then held while the corner's own supply
        and temperature are run, in one ngspice session so the sample keeps
        its mismatch.
-     - trimmed, margin and retention benches (``benches/macro_run.py``)
+     - trimmed and margin benches (``benches/macro_run.py``)
    * - 3
      - Timing the cut-off on CUT alone misreads the margin when CUT_N leads,
        and the match level when CUT_N lags, because the PMOS of the
@@ -150,3 +151,138 @@ Second review
      - margin_ps runs to the earlier of the CUT and CUT_N crossings at the
        match_sense pins, match_ml_v is the lowest level up to the later one.
      - ``benches/outputs.py``, with unit tests of both orders
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit failed at tt, and the plan was revised (held search
+lines, the evaluate phase ended at DONE, one latch enable, new budgets). Each
+finding of that review is covered as below. "At tt" is the second circuit on
+the schematic, from the named bench run with ``signoff sim`` at tt unless a
+corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 15 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - At tt
+   * - S1
+     - Spread fill: eight-trit rows drain the floating high lines, so the
+       full-match line falls through 0.8 V 0.23 ns after the single-trit
+       crossing and no code passes.
+     - high
+     - A keeper holds the line that stays high while SE is high, sized at
+       fs_hot.
+     - cutoff bench (window, held-line sag), trimmed bench at every corner
+     - 0 wrong outputs, full-match line 1.18 V at the cut-off, held lines sag
+       at most 0.04 V, no full-match line reaches 0.8 V before the next edge
+       (window at least 3.6 ns). Other corners in the sign-off run.
+   * - S2
+     - The evaluate phase ran until the clock fell, so lines and match lines
+       drained fully.
+     - high
+     - DONE ends the evaluate phase: pull-downs released, then precharge.
+     - control bench, search bench energy split
+     - SE falls 189 ps after DONE and PRE_N 467 ps after CUT (control
+       bench).
+   * - S3
+     - Search delay: 0.72 ns clock to line, a slow replica inverter and
+       463 ps of trim at code 000, 2.3 ns at tt.
+     - high
+     - Key latch held by LE, pull-downs enabled by SE alone, lv sense stage,
+       smaller trim fixed part.
+     - cutoff bench stage times, trimmed bench delay
+     - Clock to line 411 ps, line to trip 765 ps (slowest single-trit
+       case), trip to cut 782 ps at code 100, cut to MATCH 276 ps, delay
+       2.24 ns (search bench). The sense stage and trim fixed part still
+       miss their budgets (design notes).
+   * - S4
+     - Reads returned X: 175 of 272 trits wrong.
+     - high
+     - Traced to SAE timing, REP ending during the decision and VREF
+       kickback; fixed in the control, the sense amplifier and the read
+       pull-down.
+     - read bench, search bench reads and refresh, trimmed bench
+     - 0 wrong trits (read and search benches); discharged lines at 0.45 V
+       against VREF at 0.90 V.
+   * - S5
+     - Energy had no breakdown and each line carried about 74 fF.
+     - high
+     - Energy split by block group; write stage sized to the bridge current.
+     - search bench split, column bench line capacitance
+     - Line 46.7 fF with 16 cells and the wire (column bench). Split in the
+       README.
+   * - S6
+     - The sign-off took 72 min wall and 514 CPU-min.
+     - high
+     - Trim search of fewer cycles, retention as a deck, solver settings.
+     - CPU time of the sign-off run in the README
+     - See the README.
+   * - S7
+     - The hv sense pull-down raised MISS 1.0 ns after the crossing at
+       ss_cold.
+     - medium
+     - lv sense stage.
+     - row and cell benches at tt and ss_cold
+     - 241 ps at tt and 475 ps at ss_cold (row bench), against 100 and
+       250 ps. Open.
+   * - S8
+     - Keepers on in a read fight the discharging cell.
+     - high
+     - Keepers on only while SE is high and their own line is not pulled.
+     - read bench, trimmed bench reads
+     - 0 wrong trits.
+   * - S9
+     - The keeper energy was underestimated two to four times.
+     - high
+     - Keeper term budgeted as row current times the time to DONE.
+     - search bench split
+     - The column group, keepers included, takes 4.53 pJ of 9.64 pJ.
+   * - S10
+     - The replica stage, guard, trim and CUT buffer could not fit 0.40 ns.
+     - medium
+     - Timing rebuilt with the guard set at ff_hot.
+     - trim bench at all codes at ff_hot, tt and ss_cold
+     - 44 ps a step, guard 193 to 239 ps, code 000 at 364 ps; code 111 at
+       ss_cold 944 ps (0 C) and 1134 ps (85 C).
+   * - S11
+     - At ss_cold CUT fell after the clock fell and the next key got in.
+     - high
+     - Every input latch closes at the rising edge and opens only when the
+       precharge starts.
+     - control bench with 1 ns and 4 ns clock high times and inputs changing
+       0.3 ns after each edge
+     - 0 errors at tt and ss_cold.
+   * - S12
+     - At fs_hot the trial keepers held the window to 0.33 ns.
+     - high
+     - Keepers sized at fs_hot.
+     - column bench with the spread-fill stand-in load at fs_hot, trimmed
+       bench at fs_hot
+     - Held line 1.218 V 1 ns into evaluate at fs_hot (column bench).
+   * - S13
+     - The CPU caps did not add up and CI could not end within 120 min on 2
+       cores.
+     - high
+     - Counted budget.
+     - CPU time of the sign-off run in the README
+     - See the README.
+   * - S14
+     - The energy table scaled two parts wrongly.
+     - high
+     - Each part scaled by its own lever.
+     - search bench split
+     - See the README.
+   * - S15
+     - The address latch could not follow the hold-to-precharge rule.
+     - high
+     - One latch enable LE for the key, address and operation latches.
+     - decoder bench with LE low for 3.8 ns and addresses changing 0.3 ns
+       after each edge
+     - 0 errors at tt, ss_cold, sf_cold and ff_hot. The whole pattern with
+       1 ns and 4 ns high times at ss_cold is not run yet.
