@@ -34,6 +34,22 @@ save v(clk) v(xdut.xcore.cut) v(xdut.xcore.cut_n) i(VWL)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(qm7) v(qm8) v(qm9) v(qm10) v(qm11) v(qm12) v(qm13) v(qm14) v(qm15)
++ @n.xdut.xcore.xcolumn0.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn0.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn1.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn1.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn2.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn2.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn3.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn3.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn4.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn4.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn5.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn5.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn6.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn6.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn7.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn7.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn8.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn8.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn9.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn9.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn10.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn10.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn11.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn11.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn12.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn12.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn14.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn14.xmprecharge_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmprecharge_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmprecharge_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn0.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn0.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn1.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn1.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn2.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn2.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn3.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn3.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn4.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn4.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn5.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn5.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn6.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn6.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn7.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn7.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn8.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn8.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn9.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn9.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn10.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn10.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn11.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn11.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn12.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn12.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmkeep_nbit.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xcolumn14.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn14.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmkeep_nbit.nsg13_lv_pmos[ids]
 * the step is bounded at 75 ps: with the project's charge tolerance the bound sets the accuracy
 tran 50p $&tstop 0 75p uic
 
@@ -70,6 +86,79 @@ let energy_vwl_pj = -wordline_supply * charge_vwl / 16 * 1e12
 echo "energy_vwl_pj = $&energy_vwl_pj"
 let energy_pj = -(supply * (charge_array + charge_columns + charge_control + charge_decoder + charge_latches + charge_read + charge_replica + charge_trim + charge_wordline) + wordline_supply * charge_vwl) / 16 * 1e12
 echo "energy_pj = $&energy_pj"
+
+* within the column group: the channel charge of the line precharge devices and of
+* the keepers, which leaves out their own junction and overlap charge
+let precharge_current = @n.xdut.xcore.xcolumn0.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn0.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn1.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn1.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn2.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn2.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn3.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn3.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn4.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn4.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn5.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn5.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn6.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn6.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn7.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn7.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn8.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn8.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn9.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn9.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn10.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn10.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn11.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn11.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn12.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn12.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn13.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn13.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn14.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn14.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn15.xmprecharge_bit.nsg13_lv_pmos[ids]
+let precharge_current = precharge_current + @n.xdut.xcore.xcolumn15.xmprecharge_nbit.nsg13_lv_pmos[ids]
+let keeper_current = @n.xdut.xcore.xcolumn0.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn0.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn1.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn1.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn2.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn2.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn3.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn3.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn4.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn4.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn5.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn5.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn6.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn6.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn7.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn7.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn8.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn8.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn9.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn9.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn10.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn10.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn11.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn11.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn12.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn12.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn13.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn13.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn14.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn14.xmkeep_nbit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn15.xmkeep_bit.nsg13_lv_pmos[ids]
+let keeper_current = keeper_current + @n.xdut.xcore.xcolumn15.xmkeep_nbit.nsg13_lv_pmos[ids]
+meas tran charge_precharge integ precharge_current from=$&energy_start to=$&energy_stop
+meas tran charge_keepers integ keeper_current from=$&energy_start to=$&energy_stop
+let energy_line_precharge_pj = supply * charge_precharge / 16 * 1e12
+let energy_keepers_pj = supply * charge_keepers / 16 * 1e12
+echo "energy_line_precharge_pj = $&energy_line_precharge_pj"
+echo "energy_keepers_pj = $&energy_keepers_pj"
 
 let cut = v(xdut.xcore.cut)
 let cut_n = v(xdut.xcore.cut_n)
