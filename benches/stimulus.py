@@ -234,11 +234,10 @@ def whole_pattern(code=DEFAULT_CODE):
     for key in case("keys", 16):
         program.search(key, tag="pattern")
     program.mark("energy_stop")
-    for row in range(ternary.ROWS):
-        program.read(row)
-
+    # the refreshed row is read last, so its write follows its own read
     refreshed = 7
-    program.read(refreshed)
+    for row in [r for r in range(ternary.ROWS) if r != refreshed] + [refreshed]:
+        program.read(row)
     program.write(refreshed, ternary.refresh_word(program.rows[refreshed]))
     program.search("0" * ternary.WIDTH, tag="refresh")
     program.search("1" * ternary.WIDTH, tag="refresh")

@@ -17,9 +17,12 @@ def main():
     condition = m.corner()
     core = m.Session(run_dir, [("trim", stimulus.trim_sweep()), ("window", stimulus.window_fills(code=None))])
     try:
-        passing, chosen, clipped, _ = m.trim_search(core)
+        passing, chosen, clipped, trim = m.trim_search(core)
         m.report(passing, chosen, clipped)
-        if chosen is not None:
+        if chosen is not None and condition == m.PRODUCTION:
+            # same condition and code: the trim run's own searches without EARLY
+            window = trim.evaluate(lambda op: op["code"] == chosen and op["early"] == 0)
+        elif chosen is not None:
             window = core.run("window", condition, code=chosen).evaluate()
     finally:
         core.close()
