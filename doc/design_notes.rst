@@ -314,6 +314,76 @@ Wordline driver unchanged
    shows that the rail's energy in a search comes from the replica's own
    driver (0.97 pJ at tt). Open.
 
+Keeper gate emptied into the select node
+   A first separate keeper discharged its gate (13 to 30 fF) into the select
+   node, which would have lifted the held line's own pull-down gate. Each
+   keeper gate now discharges to VSS through its own stack on the latched
+   key, with SE at the bottom, and the write pull-up swings only while WE is
+   high. The column group fell from 4.53 to 3.99 pJ per search (search
+   bench).
+
+Cheaper column drivers over the line budget
+   A pull-down tail shared by both lines (44 devices) gave 51.4 fF a line,
+   and key devices straight on the lines (38 devices) gave 59 fF, against
+   50 fF. The driver keeps one tail a line and 46 devices (48 with the
+   buffer below).
+
+Diode foot for a raised low line
+   A diode-connected NMOS under the pull-down tails was tried to hold the
+   pulled line near 0.25 V and cut the keeper current. At small current its
+   drop is far above 0.25 V, and the line stalled at 0.5 to 0.9 V. Dropped.
+
+New 1 flipped back in the key latch at ss_cold
+   The NBIT select passed the latch's own data node to the 6u pull-down
+   gate. When LE opened on a new 1, that gate shared its charge with the
+   data node, and the hold inverter flipped the node back, so at ss_cold a
+   write of 1 over 0 left the old 0 (cutoff bench at ss_cold). The select
+   now takes a buffered copy of the node.
+
+Wordline shifter with WL as one of its nodes
+   The hv pull-down at VDD (33 uA/um at sf_cold) could not beat the WL PMOS
+   (175 uA/um), so the fall took 1.4 ns at sf_cold with about 0.4 pC of
+   crossover from VWL. The gate node is now held by a weak keeper and
+   released by a strong PMOS driven from a release node, and the release
+   node is held by a 0.3u PMOS during a write, because it was coupled down
+   to 1.9 V and drew 24 uA from VWL at sf_cold. The fall is 355 ps at tt
+   (wordline bench) and VWL takes 0.57 pJ a search in the macro, from
+   0.90 pJ.
+
+Select device too small at sf_cold
+   With 8u the set device pulled the gate node down too slowly and the
+   wordline was below 0.9 VWL at the bench's sample at sf_cold. It is 16u,
+   which loads each SEL with about 40 fF more.
+
+One-sided capture switch in the match latch
+   A PMOS and NMOS in series stalled a low near the PMOS threshold, two NMOS
+   passed a high of only about 0.4 V, and one NMOS on the window failed at
+   ss_cold and sf_cold. The latch uses a full transmission gate on a window
+   fed from PRE_N, 10 devices, and 0.18 pJ a search for 16 latches.
+
+A faster sense stage by sizing alone
+   Seven sizings of the PMOS-input trip stage gave 227 to 261 ps at tt. At
+   the trip its 3u PMOS has only about 0.45 V of gate drive, so the stage
+   switches once SN is about 0.15 V below the DC trip. An NMOS-input stage
+   enabled from MLPRE_N tracked the knee the wrong way (0.70 V at fs_hot,
+   below the knee), and a gate-at-VDD NMOS that tracks the knee sat only
+   0.09 V above it at fs_hot with a soft output. Neither was kept. The stage
+   lost its SN precharge device (SN now precharges from ML through the
+   cut-off gate, which is on in every precharge) and one stack device, 10
+   devices.
+
+Trim alternatives
+   A poly resistor in place of the starved device gave a step ratio of 2.2
+   from ss_cold to ff_hot against 1.6. Switching the loads at their bottom
+   plate let a floating plate go to about -0.55 V on the falling ramp, where
+   its junction clamped it and the ramp stalled. The current trim stays.
+
+Row bench under KLU
+   With KLU the row bench's operating point failed (singular matrix at a
+   floating line) and no figure came out. The bench now sets a 1 TOhm shunt
+   on every node, which moves a storage node by far less than a millivolt
+   over the run.
+
 Solver settings
    On the cutoff bench KLU took 17 % less CPU than the default solver for the
    same iterations and waveforms within 0.5 uV. A charge tolerance of 1e-13
@@ -321,4 +391,9 @@ Solver settings
    rejected time point. Against a run at reltol 1e-4, the differences
    between a cut-off edge and a sense crossing moved by 3 to 8 ps at reltol
    1e-3 and by 7 to 10 ps with the charge tolerance added, so both are now
-   the project's settings.
+   the project's settings. With that tolerance the step bound sets the time
+   step almost everywhere (about 10 points every 0.5 ns at 50 ps). A bound of
+   75 ps took 12 % fewer iterations and moved crossings by at most 12 ps; at
+   200 ps the control's timers went wrong by about 400 ps. The macro decks
+   use 75 ps. The retention deck, which holds for 5 us, takes the default
+   charge tolerance back so that its quiet holds take long steps.

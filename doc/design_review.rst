@@ -179,9 +179,11 @@ corner is named.
      - A keeper holds the line that stays high while SE is high, sized at
        fs_hot.
      - cutoff bench (window, held-line sag), trimmed bench at every corner
-     - 0 wrong outputs, full-match line 1.18 V at the cut-off, held lines sag
-       at most 0.04 V, no full-match line reaches 0.8 V before the next edge
-       (window at least 3.6 ns). Other corners in the sign-off run.
+     - 0 wrong outputs, full-match line 1.17 V at the cut-off, held lines sag
+       at most 0.07 V, no full-match line reaches 0.8 V before the next edge
+       (window at least 3.6 ns). The trim search passes every code at tt,
+       ff_hot, fs_hot and sf_cold in the sign-off rehearsal, and fails at
+       ss_cold for another cause (README).
    * - S2
      - The evaluate phase ran until the clock fell, so lines and match lines
        drained fully.
@@ -197,10 +199,10 @@ corner is named.
      - Key latch held by LE, pull-downs enabled by SE alone, lv sense stage,
        smaller trim fixed part.
      - cutoff bench stage times, trimmed bench delay
-     - Clock to line 411 ps, line to trip 765 ps (slowest single-trit
-       case), trip to cut 782 ps at code 100, cut to MATCH 276 ps, delay
-       2.24 ns (search bench). The sense stage and trim fixed part still
-       miss their budgets (design notes).
+     - Clock to line 400 ps, line to trip 757 ps (slowest single-trit
+       case), margin 718 ps at code 100, cut to MATCH 345 ps (cutoff bench),
+       delay 2.22 ns (search bench). The sense stage and trim fixed part
+       still miss their budgets, and ss_cold fails (pending).
    * - S4
      - Reads returned X: 175 of 272 trits wrong.
      - high
@@ -215,7 +217,7 @@ corner is named.
      - high
      - Energy split by block group; write stage sized to the bridge current.
      - search bench split, column bench line capacitance
-     - Line 46.7 fF with 16 cells and the wire (column bench). Split in the
+     - Line 48.9 fF with 16 cells and the wire (column bench). Split in the
        README.
    * - S6
      - The sign-off took 72 min wall and 514 CPU-min.
@@ -229,7 +231,7 @@ corner is named.
      - medium
      - lv sense stage.
      - row and cell benches at tt and ss_cold
-     - 241 ps at tt and 475 ps at ss_cold (row bench), against 100 and
+     - 241 ps at tt and 474 ps at ss_cold (row bench), against 100 and
        250 ps. Open.
    * - S8
      - Keepers on in a read fight the discharging cell.
@@ -242,7 +244,8 @@ corner is named.
      - high
      - Keeper term budgeted as row current times the time to DONE.
      - search bench split
-     - The column group, keepers included, takes 4.53 pJ of 9.64 pJ.
+     - Keepers 2.47 pJ of 7.96 pJ per search (channel charge of the keeper
+       devices).
    * - S10
      - The replica stage, guard, trim and CUT buffer could not fit 0.40 ns.
      - medium
@@ -264,7 +267,8 @@ corner is named.
      - Keepers sized at fs_hot.
      - column bench with the spread-fill stand-in load at fs_hot, trimmed
        bench at fs_hot
-     - Held line 1.218 V 1 ns into evaluate at fs_hot (column bench).
+     - Held line 1.06 V 1 ns into evaluate at fs_hot with the separate 6u
+       keeper, against the knee plus 0.2 V of about 0.96 V (column bench).
    * - S13
      - The CPU caps did not add up and CI could not end within 120 min on 2
        cores.

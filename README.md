@@ -6,11 +6,14 @@ key with all 16 rows and returns one match flag per row. The cell is the
 four-transistor all-NMOS dynamic ternary cell of "A Dynamic Content
 Addressable Memory Using a 4-Transistor Cell" (section 2). A conducting
 compare device couples a discharging match line onto the search line it shares
-with other rows, so a matching row droops. The match-line cut-off of that
-paper's section 3.2 isolates every match line once a replica row, written like
-a real row and holding the slowest single-trit mismatch, has fallen.
+with other rows, so a matching row droops. Two things keep the matching rows
+up: the search line that stays high is held by a keeper while the evaluate
+phase lasts, and the match-line cut-off of that paper's section 3.2 isolates
+every match line once a replica row, written like a real row and holding the
+slowest single-trit mismatch, has fallen. The evaluate phase ends at that
+moment (DONE), so the keepers stop feeding the mismatching rows.
 
-This is the first whole circuit: every block is on the kit's transistors and
+This is the second whole circuit: every block is on the kit's transistors and
 nothing is drawn yet. Every figure below is from the schematic with estimated
 wire loads.
 
@@ -21,9 +24,10 @@ wire loads.
         |                 |                 |                          |
  +------v---------+  +----v-------+  +------v---------+                |
  | timing_control |->| row_decoder|  | column_driver  | x16           |
- +-+--+--+--+--^--+  +----+-------+  +-----+----------+               |
-   |  |  |  |  |DONE      | SEL             | BIT/NBIT x16            |
-   |  |  |  |  |   +------v--------+        |                         |
+ |  LE, phases    |  | latch on LE|  | latch on LE, precharge,        |
+ +-+--+--+--+--^--+  +----+-------+  | keepers, pull-downs, write     |
+   |  |  |  |  |DONE      | SEL      +------+---------+               |
+   |  |  |  |  |   +------v--------+        | BIT/NBIT x16            |
    |  |  |  |  |   |wordline_driver| x17    |                         |
    |  |  |  |  |   +--+---------+--+        |                         |
    |  |  |  |  |    WL|     RSEL|           |                         |
@@ -41,27 +45,73 @@ wire loads.
 `search_core` (in `spice/globalsearch.sp`) holds everything but the decoder and
 the read path, so the reduced benches can select several rows in one write.
 
+A search goes like this. The rising clock edge sets the run latch in
+timing_control, LE falls and every input latch (key, mask, address,
+operation) holds. PRE_N rises and SE rises: each column pulls one line of its
+pair low (BIT for key 0, NBIT for key 1, neither for X) and its keeper holds
+the other. A row that mismatches in a trit discharges its match line into the
+pulled line, and its sense stage raises MISS. The replica row does the same
+with the slowest single-trit mismatch, raises FIRE, and after the trim delay
+DONE rises. CUT falls, every match line is isolated, SE falls and the match
+latches capture. The run then ends: PRE_N falls, every line and match line is
+precharged, LE rises, and RWP rewrites the replica for the next cycle. A write
+drives the lines to the data with WE and pulses the addressed wordline (WEP);
+a read turns on the row's read pull-down (REP), waits, and strobes the sense
+amplifiers (SAE).
+
 ## Results
 
-Schematic, tt (1.20 V, 27 C, VWL 2.50 V). Each figure names the run that made
-it; `signoff sim signoff/globalsearch.toml BENCH --corner tt` repeats it.
+Schematic, tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named. Each
+figure names the run that made it; `signoff sim signoff/globalsearch.toml
+BENCH --corner CORNER` repeats it.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| search_default | 0 wrong outputs | 18 of 288 | `signoff sim ... search` | missed |
-| energy | at most 3.5 pJ | 9.0 pJ | `signoff sim ... search` | missed |
-| margin_default | at least 150 ps | 1054 ps | `signoff sim ... cutoff` | met |
-| match_level_default (own row) | at least 0.8 V | 0.00 V | `signoff sim ... cutoff` | missed |
-| window_errors_default (own row) | 0 wrong outputs | 1 | `signoff sim ... cutoff` | missed |
+| search_default | 0 wrong outputs | 0 of 288 | search bench, tt | met |
+| margin_default | at least 150 ps | 718 ps | cutoff bench, tt | met |
+| match_level_default (own row) | at least 0.8 V | 1.17 V | cutoff bench, tt | met |
+| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff bench, tt | met |
+| search_trimmed | 0 wrong outputs | 0 at tt, ff_hot, fs_hot, sf_cold; 145 at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
+| readback_trimmed | 0 wrong trits | 0 at tt, ff_hot, fs_hot, sf_cold; 42 at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
+| margin_trimmed | at least 150 ps | 617 to 1000 ps; none at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
+| match_level_trimmed | at least 0.8 V | 1.06 V or more | trimmed bench, sign-off rehearsal | met |
+| margin_mismatch | at least 150 ps | 560 ps lowest of 20 | margin bench, sign-off rehearsal | met |
+| match_level_mismatch | at least 0.8 V | 1.18 V lowest of 20 | margin bench, sign-off rehearsal | met |
+| retention (1 us, ff_hot) | at least 0 ps | 858 ps | retention bench, ff_hot | met |
+| retention_stretch (5 us, ff_hot) | at least 0 ps | 864 ps | retention bench, ff_hot | met |
+| energy | at most 3.5 pJ | 7.96 pJ | search bench, tt | missed |
+| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged: the slice is not drawn; 4.80 ns on the schematic, failing | trimmed bench | pending |
 
-The search bench also reads every row back (175 of 272 trits wrong) and takes
-4.79 ns from the clock edge to the last settled MATCH output. Every miss of the
-search is a full-match row read as a miss: the full-match match lines droop
-below the trip point before the cut-off closes, which the design notes trace.
-The macro does not yet do its job at tt.
+The search bench also reads every row back (0 of 272 trits wrong), refreshes
+row 7 (read, write back, search with all-0 and all-1 keys) and takes 2.22 ns
+from the clock edge to the last settled MATCH output. At tt the trim search
+passes every code, so the passing run is clipped at both ends and the rule
+picks code 100.
 
-Every other row of the specification stands in `signoff/pending` with its
-reason and, where measured, its figure.
+Energy per search at tt, by block group (search bench, each group on its own
+copy of VDD; the keepers and the line precharge are the channel charge of
+those devices inside the column drivers):
+
+| Part | pJ |
+|---|---|
+| keepers, up to the end of the evaluate phase | 2.47 |
+| line precharge | 0.74 |
+| rest of the column drivers | 0.59 |
+| control | 2.02 |
+| match sense and match-line precharge (array) | 0.87 |
+| wordline rail VWL (replica rewrite) | 0.57 |
+| trim delay | 0.27 |
+| match latches and MATCH loads | 0.18 |
+| replica driver | 0.17 |
+| wordline drivers on VDD | 0.09 |
+| total | 7.96 |
+
+The keepers dominate. Their current is set by the mismatching rows, and it
+flows until DONE, which comes about 1.2 ns after the slowest single-trit
+crossing at tt because the sense stage (241 ps) and the trim delay (code 000
+at 364 ps) are over their budgets. At ss_cold the replica fires so late that
+the control's backstop ends the search. Both are listed in `signoff/pending`,
+with every other row that is not met yet.
 
 ## Using it
 
