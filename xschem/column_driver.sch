@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 20 580 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {W 0.4u: drives the BIT select and two stack gates} 90 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mp_hold_data
-l=0.5u
+l=0.3u
 w=0.15u
 ng=1
 m=1
@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l25 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l27 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {L 0.5u: loses to the pass gate at ss_cold, holds only while LE is low} 90 650 0 0 0.15 0.15 {}
+T {L 0.3u: loses to the pass gate at ss_cold, holds only while LE is low} 90 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 770 0 0 {name=Mn_hold_data
-l=0.5u
+l=0.3u
 w=0.15u
 ng=1
 m=1
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} -20 770 0 0 {name=l29 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l30 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {L 0.5u: at 0.2u/0.13u it held a new 1 at 0.55 V at ss_cold} 90 760 0 0 0.15 0.15 {}
+T {L 0.3u: at 0.2u/0.13u it held a new 1 at 0.55 V at ss_cold} 90 760 0 0 0.15 0.15 {}
 T {the NBIT select passes a buffered copy: fed from the latch node itself, its charge} -60 860 0 0 0.15 0.15 {}
 T {sharing with the low device gate let the hold inverter flip a new 1 back at ss_cold} -60 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=Mp_data_buf
