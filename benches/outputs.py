@@ -124,7 +124,8 @@ def stage_times(waves, vdd, operation, clock_edge, slowest, early, settled_at, f
     """Where the time of one search goes, from the clock edge to the last
     settled MATCH, and how close the full-match lines came to the floor.
 
-    The pulled line is the first line of the key to cross VDD/2. The window
+    The pulled line is the first line of the key to cross VDD/2; where none
+    does, the search has no line times. The window
     runs from the slowest single-trit crossing to the first full-match line
     through FULL_MATCH_FLOOR_V; where none gets there before the next edge
     the window is only bounded below, by the time to the sample point."""
@@ -135,19 +136,23 @@ def stage_times(waves, vdd, operation, clock_edge, slowest, early, settled_at, f
         (held if nbit else pulled).append(f"nbit{column}")
     falls = [w.crossing(time, w.vector(waves, line), vdd / 2, "fall", clock_edge, sample) for line in pulled]
     falls = [t for t in falls if t is not None]
-    if pulled and not falls:
-        raise ValueError("no pulled search line fell")
-    line_fall = min(falls) if falls else clock_edge
+    line_fall = min(falls) if falls else None
 
     floor = [w.crossing(time, w.vector(waves, f"ml{row}"), FULL_MATCH_FLOOR_V, "fall", clock_edge, sample)
              for row in fulls]
     floor = [t for t in floor if t is not None]
     sags = [vdd - w.minimum(time, w.vector(waves, line), clock_edge, early) for line in held]
-    stages = {"clock_to_line_ps": (line_fall - clock_edge) / NS * 1e3,
-              "line_to_trip_ps": (slowest - line_fall) / NS * 1e3,
-              "trip_to_cut_ps": (early - slowest) / NS * 1e3,
+    if pulled and line_fall is None:
+        # a search whose lines never fell has no line times; its wrong outputs count as errors
+        stages = {}
+    elif line_fall is None:
+        stages = {"clock_to_line_ps": None, "line_to_trip_ps": None}
+    else:
+        stages = {"clock_to_line_ps": (line_fall - clock_edge) / NS * 1e3,
+                  "line_to_trip_ps": (slowest - line_fall) / NS * 1e3}
+    stages.update({"trip_to_cut_ps": (early - slowest) / NS * 1e3,
               "cut_to_match_ps": (settled_at - early) / NS * 1e3,
-              "held_sag_v": max(sags) if sags else None}
+              "held_sag_v": max(sags) if sags else None})
     if floor:
         stages["window_ps"] = (min(floor) - slowest) / NS * 1e3
     else:

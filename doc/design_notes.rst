@@ -338,7 +338,25 @@ New 1 flipped back in the key latch at ss_cold
    gate. When LE opened on a new 1, that gate shared its charge with the
    data node, and the hold inverter flipped the node back, so at ss_cold a
    write of 1 over 0 left the old 0 (cutoff bench at ss_cold). The select
-   now takes a buffered copy of the node.
+   now takes a buffered copy of the node. That was not enough: the 0.6u pass
+   gate still could not beat the 0.2u hold NMOS, which held the node at 0.54
+   to 0.64 V, and the line precharge coupled back through the pull-down
+   gate. The hold inverter is now 0.15u/0.3u, and the node reaches 1.01 V
+   within 0.3 ns of LE at ss_cold. Every stored high after a write at
+   ss_cold is then 1.00 V.
+
+Cycle overrun at ss_cold
+   At ss_cold the replica's search line settles at 0.14 V, its match line
+   falls at about 0.04 V per 100 ps, and FIRE comes 2.56 ns after the edge
+   (the sense stage alone takes 0.97 ns from the trip point). DONE rises at
+   3.30 ns, CUT falls at 3.35 ns (the backstop would come at about 3.4 ns),
+   PRE_N at 4.10 ns, and the replica, sense stage and trim take 2.2 ns more
+   to reset, so DONE falls only 6.32 ns after the edge. The next search then
+   starts with DONE high, CUT falls 0.41 ns in and its lines never fall.
+   Faster resets (a 4u trim precharge, a 1.5u replica match-line precharge)
+   brought DONE's fall to 5.7 ns at best in a hand-run netlist. The replica
+   wordline also falls only 0.47 ns after the next edge, just before RSL
+   falls. The lever is the evaluate path, above all the sense stage. Open.
 
 Wordline shifter with WL as one of its nodes
    The hv pull-down at VDD (33 uA/um at sf_cold) could not beat the WL PMOS

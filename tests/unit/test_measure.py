@@ -138,6 +138,13 @@ class Evaluate(unittest.TestCase):
         closed = search_case(3.5, 3.5, (2.6, 2.6), lines=True, droop_v=0.5)
         self.assertAlmostEqual(closed["window_ps"], 305.5, delta=1)
 
+    def test_lines_that_never_fall_give_no_line_times(self):
+        flat = np.full(3, 1.2)
+        waves_ = {"time": np.array([0.0, 1e-9, 2e-9]), **{f"{n}{c}": flat for n in ("bit", "nbit") for c in range(16)}}
+        stages = outputs.stage_times(waves_, 1.2, {"key": "0" * 16}, 0, 1e-9, 1.5e-9, 1.8e-9, [], 2e-9)
+        self.assertNotIn("clock_to_line_ps", stages)
+        self.assertAlmostEqual(stages["trip_to_cut_ps"], 500, delta=1)
+
     def test_missing_line_fails(self):
         with self.assertRaises(ValueError):
             outputs.stage_times({"time": np.array([0.0, 1.0])}, 1.2, {"key": "0" * 16}, 0, 0, 0, 0, [], 1.0)
