@@ -79,14 +79,18 @@ class Program:
             for row, word in enumerate(words):
                 self.write(row, word)
             return
-        # the commonest word into every row at once, then the others over it
+        # rows that already hold their word are left alone; the commonest new
+        # word goes into every other row at once, then the others over it
+        rows = [row for row, word in enumerate(words) if self.rows[row] != word]
+        if not rows:
+            return
         counts = {}
-        for word in words:
-            counts[word] = counts.get(word, 0) + 1
+        for row in rows:
+            counts[words[row]] = counts.get(words[row], 0) + 1
         order = sorted(counts, key=lambda word: -counts[word])
-        self.write_rows(range(len(words)), order[0])
+        self.write_rows(rows, order[0])
         for word in order[1:]:
-            self.write_rows([row for row, w in enumerate(words) if w == word], word)
+            self.write_rows([row for row in rows if words[row] == word], word)
 
     def search(self, key, tag=""):
         key = ternary.parse_word(key)
