@@ -211,7 +211,8 @@ corner is named.
        pull-down.
      - read bench, search bench reads and refresh, trimmed bench
      - 0 wrong trits (read and search benches); discharged lines at 0.45 V
-       against VREF at 0.90 V.
+       against VREF at 0.90 V. readback_trimmed is met at every corner in
+       the sign-off run.
    * - S5
      - Energy had no breakdown and each line carried about 74 fF.
      - high

@@ -61,50 +61,51 @@ amplifiers (SAE).
 
 ## Results
 
-Schematic, tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named. Each
-figure names the run that made it; `signoff sim signoff/globalsearch.toml
-BENCH --corner CORNER` repeats it.
+Schematic, from the sign-off run of `.ci/run` in a fresh clone (commit
+5716158), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
+`signoff sim signoff/globalsearch.toml BENCH --corner CORNER` repeats a bench.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| search_default | 0 wrong outputs | 0 of 288 | search bench, tt | met |
-| margin_default | at least 150 ps | 718 ps | cutoff bench, tt | met |
-| match_level_default (own row) | at least 0.8 V | 1.17 V | cutoff bench, tt | met |
-| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff bench, tt | met |
-| search_trimmed | 0 wrong outputs | 0 at tt, ff_hot, fs_hot, sf_cold; 145 at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
-| readback_trimmed | 0 wrong trits | 0 at tt, ff_hot, fs_hot, sf_cold; 42 at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
-| margin_trimmed | at least 150 ps | 617 to 1000 ps; none at ss_cold | trimmed bench, sign-off rehearsal | missed at ss_cold |
-| match_level_trimmed | at least 0.8 V | 1.06 V or more | trimmed bench, sign-off rehearsal | met |
-| margin_mismatch | at least 150 ps | 560 ps lowest of 20 | margin bench, sign-off rehearsal | met |
-| match_level_mismatch | at least 0.8 V | 1.18 V lowest of 20 | margin bench, sign-off rehearsal | met |
-| retention (1 us, ff_hot) | at least 0 ps | 858 ps | retention bench, ff_hot | met |
-| retention_stretch (5 us, ff_hot) | at least 0 ps | 864 ps | retention bench, ff_hot | met |
-| energy | at most 3.5 pJ | 7.96 pJ | search bench, tt | missed |
-| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged: the slice is not drawn; 4.80 ns on the schematic, failing | trimmed bench | pending |
+| search_default | 0 wrong outputs | 0 of 288 | search, tt | met |
+| margin_default | at least 150 ps | 721 ps | cutoff, tt | met |
+| match_level_default (own row) | at least 0.8 V | 1.17 V | cutoff, tt | met |
+| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | met |
+| search_trimmed | 0 wrong outputs | 0 at tt, ff_hot, fs_hot, sf_cold; 123 at ss_cold (106 at 85 C) | trimmed | missed at ss_cold |
+| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | met |
+| margin_trimmed | at least 150 ps | 567 to 1031 ps; none at ss_cold | trimmed | missed at ss_cold |
+| match_level_trimmed | at least 0.8 V | 1.05 V lowest (ss_cold) | trimmed | met |
+| margin_mismatch | at least 150 ps | 494 ps lowest of 20 samples | margin | met |
+| match_level_mismatch | at least 0.8 V | 1.17 V lowest of 20 samples | margin | met |
+| retention (1 us, ff_hot) | at least 0 ps | 834 ps | retention, ff_hot | met |
+| retention_stretch (5 us, ff_hot) | at least 0 ps | 838 ps | retention, ff_hot | met |
+| energy | at most 3.5 pJ | 7.93 pJ | search, tt | missed |
+| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged: the slice is not drawn; 4.80 ns on the schematic, where the search fails | trimmed | pending |
 
 The search bench also reads every row back (0 of 272 trits wrong), refreshes
 row 7 (read, write back, search with all-0 and all-1 keys) and takes 2.22 ns
-from the clock edge to the last settled MATCH output. At tt the trim search
+from the clock edge to the last settled MATCH output (1.56 ns at ff_hot,
+3.17 ns at sf_cold in the trimmed bench). At tt the trim search
 passes every code, so the passing run is clipped at both ends and the rule
 picks code 100.
 
-Energy per search at tt, by block group (search bench, each group on its own
-copy of VDD; the keepers and the line precharge are the channel charge of
-those devices inside the column drivers):
+Energy per search at tt, by block group (search bench in the same sign-off
+run, each group on its own copy of VDD; the keepers and the line precharge
+are the channel charge of those devices inside the column drivers):
 
 | Part | pJ |
 |---|---|
 | keepers, up to the end of the evaluate phase | 2.47 |
 | line precharge | 0.74 |
-| rest of the column drivers | 0.59 |
+| rest of the column drivers | 0.56 |
 | control | 2.02 |
-| match sense and match-line precharge (array) | 0.87 |
+| match sense and match-line precharge (array) | 0.86 |
 | wordline rail VWL (replica rewrite) | 0.57 |
 | trim delay | 0.27 |
 | match latches and MATCH loads | 0.18 |
 | replica driver | 0.17 |
 | wordline drivers on VDD | 0.09 |
-| total | 7.96 |
+| total | 7.93 |
 
 The keepers dominate. Their current is set by the mismatching rows, and it
 flows until DONE, which comes about 1.2 ns after the slowest single-trit
@@ -167,26 +168,30 @@ with NumPy.
 
 ## Device counts and CPU time
 
-Counted from the netlists that `signoff sim` wrote for each deck at tt
-(subcircuits expanded, sources left out).
+Counted from the leaf netlists that `make` builds (subcircuits expanded,
+sources and capacitors left out): search_core holds 2,755 MOS devices and the
+whole macro 3,374, of which the 272 cells are 1,088. Per block: tcam_cell 4,
+match_sense 10, match_latch 10, column_driver 48, replica_driver 37,
+wordline_driver 20, row_decoder 106, sense_amp 32, sense_reference 1,
+trim_delay 25, timing_control 167.
 
-| Deck | MOS | Capacitors (MIM, load and wire estimates) |
-|---|---|---|
-| search (whole macro) | 3,389 | 679 |
-| cutoff (search_core, reduced) | 2,794 | 678 |
-| trim | 514 | 144 |
-| control | 246 | 22 |
-| decoder | 486 | 0 |
-| column | 129 | 4 |
-| wordline | 74 | 1 |
-| readout | 45 | 3 |
+The macro decks run with KLU, a charge tolerance of 1e-13 and a 75 ps step
+bound (design notes, "Solver settings"). A search_core cycle then costs about
+8 s of CPU and a macro cycle about 10 s. CPU time of each bench in the
+sign-off run of `.ci/run` in a fresh clone (commit 5716158), from its run
+folders, on 8 cores:
 
-CPU time on one ngspice thread at tt, from `time signoff sim`: cutoff 2 min
-41 s (10 cycles), search about 23 min (53 cycles). A whole cycle of the macro
-costs about 15 to 26 s of CPU, because each PSP device costs about 7 us a
-Newton iteration. One trim search on search_core (55 cycles) takes about
-18 min. `.ci/run` in a fresh clone took 72 min wall and 514 CPU-min on
-8 cores, over the 60 min limit. It ended SIGNOFF OPEN: margin_default met,
-every other failing row listed in `signoff/pending`. No trim code passed the
-window fills at any corner, so every trimmed, margin and retention figure
-printed as nan.
+| Bench | Runs | Cycles each | CPU |
+|---|---|---|---|
+| margin (trim search, 20 mismatch samples) | 20 | 38 | 93.7 min, 5.3 min the longest |
+| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 9 + 52 | 95.9 min, 14.6 min the longest |
+| search (whole pattern, default code) | 1 | 52 | 8.5 min |
+| cutoff | 1 | 9 | 1.5 min |
+| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.1 min |
+
+The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
+search_delay, so ss_cold at 0 C runs twice. That `.ci/run` took 32 min wall
+and 201 CPU-min (user time), 1 CPU-min over the 200 CPU-min budget, which is
+listed in `signoff/pending`. It ended SIGNOFF FAIL only because
+readback_trimmed, listed as pending, was met at every corner; the list was
+corrected after it.
