@@ -191,7 +191,10 @@ folders, on 8 cores:
 
 The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
 search_delay, so ss_cold at 0 C runs twice. That `.ci/run` took 32 min wall
-and 201 CPU-min (user time), 1 CPU-min over the 200 CPU-min budget, which is
-listed in `signoff/pending`. It ended SIGNOFF FAIL only because
-readback_trimmed, listed as pending, was met at every corner; the list was
-corrected after it.
+and 201 CPU-min (user time). It ended SIGNOFF FAIL only because
+readback_trimmed, listed as pending, was met at every corner. With the list
+and this README corrected, `.ci/run` in a fresh clone of commit 8ab2eac took
+29 min 20 s wall and 183 CPU-min (user time) on 8 cores and ended SIGNOFF
+OPEN with exit status 0, every failing row listed in `signoff/pending`. The
+only change after it removed the CPU row from that list and updated this
+paragraph.
