@@ -161,6 +161,15 @@ def trim_search(session, name="trim"):
     return passing, chosen, clipped, run
 
 
+def window(session, trim, condition, code):
+    """Results of the window fills at the corner's condition and the chosen
+    code. At the production condition the trim run already searched them at
+    that code, so its own searches without EARLY serve."""
+    if condition == PRODUCTION:
+        return trim.evaluate(lambda op: op["code"] == code and op["early"] == 0)
+    return session.run("window", condition, code=code).evaluate()
+
+
 def report(passing, chosen, clipped):
     print("trim map: " + "".join("P" if ok else "." for ok in passing) + " (code 0 first)")
     if chosen is None:

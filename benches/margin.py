@@ -19,11 +19,8 @@ def main():
         m.report(passing, chosen, clipped)
         if chosen is None:
             result = {"margin_ps": None, "match_ml_v": None}
-        elif condition == m.PRODUCTION:
-            # same condition and code: the trim run's own searches without EARLY
-            result = trim.evaluate(lambda op: op["code"] == chosen and op["early"] == 0)
         else:
-            result = session.run("window", condition, code=chosen).evaluate()
+            result = m.window(session, trim, condition, chosen)
     finally:
         session.close()
     m.figure("margin_ps", result["margin_ps"])

@@ -151,8 +151,8 @@ def stage_times(waves, vdd, operation, clock_edge, slowest, early, settled_at, f
         stages = {"clock_to_line_ps": (line_fall - clock_edge) / NS * 1e3,
                   "line_to_trip_ps": (slowest - line_fall) / NS * 1e3}
     stages.update({"trip_to_cut_ps": (early - slowest) / NS * 1e3,
-              "cut_to_match_ps": (settled_at - early) / NS * 1e3,
-              "held_sag_v": max(sags) if sags else None})
+                   "cut_to_match_ps": (settled_at - early) / NS * 1e3,
+                   "held_sag_v": max(sags) if sags else None})
     if floor:
         stages["window_ps"] = (min(floor) - slowest) / NS * 1e3
     else:
@@ -285,6 +285,7 @@ def main():
                 figure(name, result[name])
     else:
         figure("delay_ns", result["delay_ns"])
+
 
 if __name__ == "__main__":
     main()

@@ -11,7 +11,6 @@ Electrically the copy is the macro itself, because the bench ties every
 group net to the same supply level.
 """
 
-import re
 import sys
 from pathlib import Path
 

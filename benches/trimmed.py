@@ -19,11 +19,8 @@ def main():
     try:
         passing, chosen, clipped, trim = m.trim_search(core)
         m.report(passing, chosen, clipped)
-        if chosen is not None and condition == m.PRODUCTION:
-            # same condition and code: the trim run's own searches without EARLY
-            window = trim.evaluate(lambda op: op["code"] == chosen and op["early"] == 0)
-        elif chosen is not None:
-            window = core.run("window", condition, code=chosen).evaluate()
+        if chosen is not None:
+            window = m.window(core, trim, condition, chosen)
     finally:
         core.close()
     if chosen is None:
