@@ -47,7 +47,7 @@ RWRITE write_src WRITE 1k
 VREAD read_src 0 PWL(0 0 15.3n 0 15.35n {vdd} 20.3n {vdd} 20.35n 0)
 RREAD read_src READ 1k
 * the replica stand-in fires in every search but the one at 25 ns
-VDEN den_src 0 PWL(0 {vdd} 22n {vdd} 22.05n 0 28n 0 28.05n {vdd})
+VDEN den_src 0 PWL(0 {vdd} 22n {vdd} 22.05n 0 29.9n 0 29.95n {vdd})
 RDEN den_src den 1k
 
 XCTL CLK SRCH WRITE READ DONE LE PRE_N SE WE WEP RWP REP REN SAE CUT CUT_N VDDC VSS timing_control
@@ -125,14 +125,14 @@ let rwp_end_ns = (rwp_fall - 15e-9) * 1e9
 * read at 20 ns
 meas tran rep_rise when v(REP)=$&vh rise=1 from=20n to=21n
 meas tran sae_rise when v(SAE)=$&vh rise=1 from=20n to=23n
-meas tran sae_fall when v(SAE)=$&vh fall=1 from=20n to=24n
+meas tran sae_fall when v(SAE)=$&vh fall=1 from=20n to=25n
 meas tran pre_fall_r when v(PRE_N)=$&vh fall=1 from=20.2n to=24n
 let sae_ps = (sae_rise - rep_rise) * 1e12
 let sae_high_ps = (sae_fall - sae_rise) * 1e12
 
 * backstop search at 25 ns, no DONE
-meas tran cut_back when v(CUT)=$&vh fall=1 from=25n to=29n
-meas tran pre_fall_b when v(PRE_N)=$&vh fall=1 from=25.2n to=29.5n
+meas tran cut_back when v(CUT)=$&vh fall=1 from=25n to=29.9n
+meas tran pre_fall_b when v(PRE_N)=$&vh fall=1 from=25.2n to=30n
 let backstop_ns = (cut_back - 25e-9) * 1e9
 
 * search and write together at 30 ns: nothing may move

@@ -14,11 +14,11 @@ Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWL MLPRE_N FIRE VDD VSS replica_row
 
 * next stages: the MISS gates of one match_latch and 5 fF of wire on MISS,
-* the trim delay at code 100 on FIRE with the DONE input of timing_control on its output
+* the trim delay at code 100 on FIRE, reset by LE, with the DONE input of timing_control on its output
 XlnMISS VSS MISS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XlpMISS VDD MISS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 Cmiss MISS VSS 5f
-Xtrim FIRE VDD VSS VSS VSS DONE VDD VSS trim_delay
+Xtrim FIRE LE VDD VSS VSS VSS DONE VDD VSS trim_delay
 XlnDONE VSS DONE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XlpDONE VDD DONE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Cdone DONE VSS 3f
@@ -188,6 +188,7 @@ Rpdl pdl_src pdl 1k
 Rprsl prsl_src prsl 1k
 Rdrsl drsl_src drsl 1k
 Rpre pre_src MLPRE_N 1k
+Rle le_src LE 1k
 Rrsel rsel_src RSEL 1k
 Rcut cut_src CUT 1k
 Rcutn cutn_src CUT_N 1k
@@ -273,6 +274,12 @@ Vpre pre_src 0 pwl(
 + 12.6n 0 15.1n 0 15.2n {vdd} 17.5n {vdd} 17.6n 0 20.1n 0
 + 20.2n {vdd} 21.7n {vdd} 21.8n 0 25.1n 0 25.2n {vdd} 27.5n {vdd}
 + 27.6n 0)
+Vle le_src 0 pwl(
++ 0 {vdd} 0.1n {vdd} 0.2n 0 1.65n 0 1.75n {vdd} 5.1n {vdd}
++ 5.2n 0 6.65n 0 6.75n {vdd} 10.1n {vdd} 10.2n 0 12.5n 0
++ 12.6n {vdd} 15.1n {vdd} 15.2n 0 17.5n 0 17.6n {vdd} 20.1n {vdd}
++ 20.2n 0 21.7n 0 21.8n {vdd} 25.1n {vdd} 25.2n 0 27.5n 0
++ 27.6n {vdd})
 Vpdl pdl_src 0 pwl(
 + 0 0 10.1n 0 10.2n {vdd} 12.5n {vdd} 12.6n 0 15.1n 0
 + 15.2n {vdd} 17.5n {vdd} 17.6n 0 25.1n 0 25.2n {vdd} 27.5n {vdd}

@@ -20,57 +20,62 @@ VSS VSS 0 0
 VSTIM stim_src 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
 RSTIM stim_src stim 1k
 
+* LE low over the evaluate phase; it rises after FIRE falls, so the reset
+* measured here is the one through FIRE
+VLE le_src 0 PWL(0 {vdd} 0.8n {vdd} 0.85n 0 3.3n 0 3.35n {vdd})
+RLE le_src le 1k
+
 * code pins through 1 kOhm
 RHI tie_hi VDD 1k
 RLO tie_lo VSS 1k
 
 XFIREe0c0 stim in_e0c0 VDD VSS fire_driver
-XTRIMe0c0 in_e0c0 tie_lo tie_lo tie_lo tie_lo out_e0c0 VDD VSS trim_delay
+XTRIMe0c0 in_e0c0 le tie_lo tie_lo tie_lo tie_lo out_e0c0 VDD VSS trim_delay
 XDONEe0c0 out_e0c0 VDD VSS done_load
 XFIREe0c1 stim in_e0c1 VDD VSS fire_driver
-XTRIMe0c1 in_e0c1 tie_lo tie_lo tie_hi tie_lo out_e0c1 VDD VSS trim_delay
+XTRIMe0c1 in_e0c1 le tie_lo tie_lo tie_hi tie_lo out_e0c1 VDD VSS trim_delay
 XDONEe0c1 out_e0c1 VDD VSS done_load
 XFIREe0c2 stim in_e0c2 VDD VSS fire_driver
-XTRIMe0c2 in_e0c2 tie_lo tie_hi tie_lo tie_lo out_e0c2 VDD VSS trim_delay
+XTRIMe0c2 in_e0c2 le tie_lo tie_hi tie_lo tie_lo out_e0c2 VDD VSS trim_delay
 XDONEe0c2 out_e0c2 VDD VSS done_load
 XFIREe0c3 stim in_e0c3 VDD VSS fire_driver
-XTRIMe0c3 in_e0c3 tie_lo tie_hi tie_hi tie_lo out_e0c3 VDD VSS trim_delay
+XTRIMe0c3 in_e0c3 le tie_lo tie_hi tie_hi tie_lo out_e0c3 VDD VSS trim_delay
 XDONEe0c3 out_e0c3 VDD VSS done_load
 XFIREe0c4 stim in_e0c4 VDD VSS fire_driver
-XTRIMe0c4 in_e0c4 tie_hi tie_lo tie_lo tie_lo out_e0c4 VDD VSS trim_delay
+XTRIMe0c4 in_e0c4 le tie_hi tie_lo tie_lo tie_lo out_e0c4 VDD VSS trim_delay
 XDONEe0c4 out_e0c4 VDD VSS done_load
 XFIREe0c5 stim in_e0c5 VDD VSS fire_driver
-XTRIMe0c5 in_e0c5 tie_hi tie_lo tie_hi tie_lo out_e0c5 VDD VSS trim_delay
+XTRIMe0c5 in_e0c5 le tie_hi tie_lo tie_hi tie_lo out_e0c5 VDD VSS trim_delay
 XDONEe0c5 out_e0c5 VDD VSS done_load
 XFIREe0c6 stim in_e0c6 VDD VSS fire_driver
-XTRIMe0c6 in_e0c6 tie_hi tie_hi tie_lo tie_lo out_e0c6 VDD VSS trim_delay
+XTRIMe0c6 in_e0c6 le tie_hi tie_hi tie_lo tie_lo out_e0c6 VDD VSS trim_delay
 XDONEe0c6 out_e0c6 VDD VSS done_load
 XFIREe0c7 stim in_e0c7 VDD VSS fire_driver
-XTRIMe0c7 in_e0c7 tie_hi tie_hi tie_hi tie_lo out_e0c7 VDD VSS trim_delay
+XTRIMe0c7 in_e0c7 le tie_hi tie_hi tie_hi tie_lo out_e0c7 VDD VSS trim_delay
 XDONEe0c7 out_e0c7 VDD VSS done_load
 XFIREe1c0 stim in_e1c0 VDD VSS fire_driver
-XTRIMe1c0 in_e1c0 tie_lo tie_lo tie_lo tie_hi out_e1c0 VDD VSS trim_delay
+XTRIMe1c0 in_e1c0 le tie_lo tie_lo tie_lo tie_hi out_e1c0 VDD VSS trim_delay
 XDONEe1c0 out_e1c0 VDD VSS done_load
 XFIREe1c1 stim in_e1c1 VDD VSS fire_driver
-XTRIMe1c1 in_e1c1 tie_lo tie_lo tie_hi tie_hi out_e1c1 VDD VSS trim_delay
+XTRIMe1c1 in_e1c1 le tie_lo tie_lo tie_hi tie_hi out_e1c1 VDD VSS trim_delay
 XDONEe1c1 out_e1c1 VDD VSS done_load
 XFIREe1c2 stim in_e1c2 VDD VSS fire_driver
-XTRIMe1c2 in_e1c2 tie_lo tie_hi tie_lo tie_hi out_e1c2 VDD VSS trim_delay
+XTRIMe1c2 in_e1c2 le tie_lo tie_hi tie_lo tie_hi out_e1c2 VDD VSS trim_delay
 XDONEe1c2 out_e1c2 VDD VSS done_load
 XFIREe1c3 stim in_e1c3 VDD VSS fire_driver
-XTRIMe1c3 in_e1c3 tie_lo tie_hi tie_hi tie_hi out_e1c3 VDD VSS trim_delay
+XTRIMe1c3 in_e1c3 le tie_lo tie_hi tie_hi tie_hi out_e1c3 VDD VSS trim_delay
 XDONEe1c3 out_e1c3 VDD VSS done_load
 XFIREe1c4 stim in_e1c4 VDD VSS fire_driver
-XTRIMe1c4 in_e1c4 tie_hi tie_lo tie_lo tie_hi out_e1c4 VDD VSS trim_delay
+XTRIMe1c4 in_e1c4 le tie_hi tie_lo tie_lo tie_hi out_e1c4 VDD VSS trim_delay
 XDONEe1c4 out_e1c4 VDD VSS done_load
 XFIREe1c5 stim in_e1c5 VDD VSS fire_driver
-XTRIMe1c5 in_e1c5 tie_hi tie_lo tie_hi tie_hi out_e1c5 VDD VSS trim_delay
+XTRIMe1c5 in_e1c5 le tie_hi tie_lo tie_hi tie_hi out_e1c5 VDD VSS trim_delay
 XDONEe1c5 out_e1c5 VDD VSS done_load
 XFIREe1c6 stim in_e1c6 VDD VSS fire_driver
-XTRIMe1c6 in_e1c6 tie_hi tie_hi tie_lo tie_hi out_e1c6 VDD VSS trim_delay
+XTRIMe1c6 in_e1c6 le tie_hi tie_hi tie_lo tie_hi out_e1c6 VDD VSS trim_delay
 XDONEe1c6 out_e1c6 VDD VSS done_load
 XFIREe1c7 stim in_e1c7 VDD VSS fire_driver
-XTRIMe1c7 in_e1c7 tie_hi tie_hi tie_hi tie_hi out_e1c7 VDD VSS trim_delay
+XTRIMe1c7 in_e1c7 le tie_hi tie_hi tie_hi tie_hi out_e1c7 VDD VSS trim_delay
 XDONEe1c7 out_e1c7 VDD VSS done_load
 
 .control

@@ -14,7 +14,7 @@
 
 * control
 Xcontrol CLK SRCH WRITE READ DONE LE PRE_N SE WE WEP RWP REP REN SAE CUT CUT_N VDD VSS timing_control
-Xtrim FIRE TRIM2 TRIM1 TRIM0 EARLY DONE VDD VSS trim_delay
+Xtrim FIRE LE TRIM2 TRIM1 TRIM0 EARLY DONE VDD VSS trim_delay
 
 * row drivers
 Xwordline0 SEL0 WEP REP WL0 RSEL0 MLPRE_N0 PRE_N VDD VWL VSS wordline_driver
@@ -34,8 +34,9 @@ Xwordline13 SEL13 WEP REP WL13 RSEL13 MLPRE_N13 PRE_N VDD VWL VSS wordline_drive
 Xwordline14 SEL14 WEP REP WL14 RSEL14 MLPRE_N14 PRE_N VDD VWL VSS wordline_driver
 Xwordline15 SEL15 WEP REP WL15 RSEL15 MLPRE_N15 PRE_N VDD VWL VSS wordline_driver
 
-* replica wordline, rewritten in every precharge phase
-Xwordline_replica VDD RWP VSS RWL RSEL_REPLICA RMLPRE_N PRE_N VDD VWL VSS wordline_driver
+* replica wordline, rewritten in every precharge phase; its match-line precharge
+* follows SE, so the replica resets at DONE rather than at PRE_N
+Xwordline_replica VDD RWP VSS RWL RSEL_REPLICA RMLPRE_N SE VDD VWL VSS wordline_driver
 
 * columns
 Xcolumn0 D0 M0 LE PRE_N SE WE BIT0 NBIT0 VDD VSS column_driver

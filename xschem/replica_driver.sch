@@ -34,11 +34,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 60 0 0 {name=l1 sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l1 sig_type=std_logic lab=SE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l3 sig_type=std_logic lab=RSL}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {W 0.15u: smallest device, near 1/16 of the column's 1.5u} 90 50 0 0 0.15 0.15 {}
+T {W 0.15u: smallest device, near 1/16 of the column's 1.5u. Gate on SE, so the replica resets at DONE, not at PRE_N} 90 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 170 0 0 {name=Mlow_rsl
 l=0.13u
 w=0.4u
