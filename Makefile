@@ -12,8 +12,11 @@ STIMULI := $(BUILD)/stimulus/search.inc $(BUILD)/stimulus/cutoff.inc $(BUILD)/st
 CASES := $(wildcard tests/cases/*.txt)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+LAYOUTS := $(LAYOUT_DIR)/match_row.gds $(LAYOUT_DIR)/replica_row.gds
 
-.PHONY: all netlists stimuli unit signoff test clean
+.PHONY: all netlists stimuli layout unit signoff test clean
 
 all: netlists stimuli $(BUILD)/split/globalsearch.sp
 
@@ -29,6 +32,13 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $< > $(BUILD)/xschem_$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(BUILD)/xschem_$*.log; rm -f $@; exit 1; }
 	@! grep -E -i 'symbol not found|error' $(BUILD)/xschem_$*.log || { rm -f $@; exit 1; }
+
+# both slices from one Magic script
+layout: layout/slices.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUTS)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/slices.tcl > $(BUILD)/magic_layout.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -20 $(BUILD)/magic_layout.log; exit 1; }; done
 
 $(BUILD)/stimulus/%.inc: benches/stimulus.py model/ternary.py $(CASES)
 	$(PYTHON) benches/stimulus.py $* $(BUILD)/stimulus/$*

@@ -13,6 +13,10 @@ Xrow BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 B
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWL MLPRE_N FIRE VDD VSS replica_row
 
+* match line wire, estimate: 0.2 fF/um over 16 cell pitches
+Cmlwire_row Xrow.ML VSS 10f
+Cmlwire_replica Xreplica.ML VSS 10f
+
 * next stages: the MISS gates of one match_latch and 5 fF of wire on MISS,
 * the trim delay at code 100 on FIRE with the DONE input of timing_control on its output
 XlnMISS VSS MISS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -22,9 +22,6 @@ Xcell13 BIT13 NBIT13 WL ML VSS tcam_cell
 Xcell14 BIT14 NBIT14 WL ML VSS tcam_cell
 Xcell15 BIT15 NBIT15 WL ML VSS tcam_cell
 
-* match line wire, estimate: 0.2 fF/um over 16 cell pitches
-Cmlwire ML VSS 10f
-
 * sense
 Xsense ML MLPRE_N RSEL CUT CUT_N MISS VDD VSS match_sense
 .ends match_row

@@ -23,9 +23,6 @@ Xcell13 DL13 VSS RWL ML VSS tcam_cell
 Xcell14 DL14 VSS RWL ML VSS tcam_cell
 Xcell15 DL15 VSS RWL ML VSS tcam_cell
 
-* match line wire, estimate: 0.2 fF/um over 16 cell pitches
-Cmlwire ML VSS 10f
-
 * sense, read pull-down off and cut-off held on
 Xsense ML MLPRE_N VSS VDD VSS FIRE VDD VSS match_sense
 .ends replica_row

@@ -25,6 +25,25 @@ Xrow15 BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13
 * replica row, beside row 15
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
 
+* match line wire, estimate: 0.2 fF/um over 16 cell pitches
+Cmlwire_row0 Xrow0.ML VSS 10f
+Cmlwire_row1 Xrow1.ML VSS 10f
+Cmlwire_row2 Xrow2.ML VSS 10f
+Cmlwire_row3 Xrow3.ML VSS 10f
+Cmlwire_row4 Xrow4.ML VSS 10f
+Cmlwire_row5 Xrow5.ML VSS 10f
+Cmlwire_row6 Xrow6.ML VSS 10f
+Cmlwire_row7 Xrow7.ML VSS 10f
+Cmlwire_row8 Xrow8.ML VSS 10f
+Cmlwire_row9 Xrow9.ML VSS 10f
+Cmlwire_row10 Xrow10.ML VSS 10f
+Cmlwire_row11 Xrow11.ML VSS 10f
+Cmlwire_row12 Xrow12.ML VSS 10f
+Cmlwire_row13 Xrow13.ML VSS 10f
+Cmlwire_row14 Xrow14.ML VSS 10f
+Cmlwire_row15 Xrow15.ML VSS 10f
+Cmlwire_replica Xreplica.ML VSS 10f
+
 * column wire estimate, 17 cell pitches of 3.5 um at 0.2 fF/um
 Cwire_bit0 BIT0 VSS 12f
 Cwire_nbit0 NBIT0 VSS 12f
