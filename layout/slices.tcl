@@ -220,7 +220,8 @@ foreach {type y0 y1 y2 bar1 bar2 barx pcx pcy} [list \
     gates $gate_list 0.13 $y1 $y2
     rect poly [expr {$xb + $barx}] $bar1 [expr {$xb + 0.98}] $bar2
     poly_contact [expr {$xb + $pcx}] $pcy
-    foreach column $contacts {
+    foreach i {0 2} {
+        set column [lindex $contacts $i]
         strap $column [expr {$y0 + 0.07}] [expr {$y0 + 0.93}]
         rect via1 [expr {$column - 0.02}] [expr {$y0 + 0.40}] [expr {$column + 0.18}] [expr {$y0 + 0.60}]
     }
@@ -230,10 +231,11 @@ foreach i {0 2} {
     rect m2 [expr {$column - 0.07}] 1.30 [expr {$column + 0.23}] 4.58
     rect via2 [expr {$column - 0.02}] 4.33 [expr {$column + 0.18}] 4.53
 }
+# SN stays on Metal1: a Metal2 run between the two match-line verticals
+# coupled 1.6 fF from ML into the isolated sense node
 set column [lindex $contacts 1]
-rect m2 [expr {$column - 0.07}] 1.30 [expr {$column + 0.23}] 3.52
-rect via1 [expr {$column - 0.02}] 2.31 [expr {$column + 0.18}] 2.51
-set sn_x1 [expr {$column - 0.07}]
+strap $column 1.02 3.80
+set sn_x1 [expr {$column - 0.05}]
 set cut_pad [list [expr {$xb - 0.55}] 2.04 [expr {$xb - 0.19}] 2.30]
 set cutn_pad [list [expr {$xb - 1.20}] 2.52 [expr {$xb - 0.84}] 2.78]
 
