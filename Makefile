@@ -18,7 +18,7 @@ LAYOUTS := $(LAYOUT_DIR)/match_row.gds $(LAYOUT_DIR)/replica_row.gds
 
 .PHONY: all netlists stimuli layout unit signoff test clean
 
-all: netlists stimuli $(BUILD)/split/globalsearch.sp
+all: netlists stimuli layout $(BUILD)/split/globalsearch.sp
 
 netlists: $(NETLISTS)
 

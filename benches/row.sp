@@ -2,6 +2,10 @@ row bench: one match_row and the replica_row on stand-in line drivers
 
 .include ../spice/match_row.sp
 .include ../spice/replica_row.sp
+* leaf cells, for the configurations of the drawn slices, which do not list them
+.include ../build/xschem/tcam_cell.spice
+.include ../build/xschem/match_sense.spice
+.include ../build/xschem/trim_delay.spice
 
 VDD VDD 0 {vdd}
 VWL VWL 0 {vwl}
@@ -13,9 +17,11 @@ Xrow BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 B
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWL MLPRE_N FIRE VDD VSS replica_row
 
-* match line wire, estimate: 0.2 fF/um over 16 cell pitches
-Cmlwire_row Xrow.ML VSS 10f
-Cmlwire_replica Xreplica.ML VSS 10f
+* match line wire, estimate: 0.2 fF/um over 16 cell pitches; a configuration
+* that simulates a drawn slice sets its estimate to 0, as the extraction holds the wire
+.param mlwire_row=10f mlwire_replica=10f
+Cmlwire_row Xrow.ML VSS {mlwire_row}
+Cmlwire_replica Xreplica.ML VSS {mlwire_replica}
 
 * next stages: the MISS gates of one match_latch and 5 fF of wire on MISS,
 * the trim delay at code 100 on FIRE, reset by LE, with the DONE input of timing_control on its output
