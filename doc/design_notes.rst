@@ -347,71 +347,92 @@ New 1 flipped back in the key latch at ss_cold
 
 Cycle overrun at ss_cold
    At ss_cold the replica's search line settles at 0.14 V, its match line
-   falls at about 0.04 V per 100 ps, and FIRE comes 2.56 ns after the edge
-   (the sense stage alone takes 0.97 ns from the trip point). DONE rises at
-   3.30 ns, CUT falls at 3.35 ns (the backstop would come at about 3.4 ns),
-   PRE_N at 4.10 ns, and the replica, sense stage and trim take 2.2 ns more
-   to reset, so DONE falls only 6.32 ns after the edge. The next search then
-   starts with DONE high, CUT falls 0.41 ns in and its lines never fall.
-   Faster resets (a 4u trim precharge, a 1.5u replica match-line precharge)
-   brought DONE's fall to 5.7 ns at best in a hand-run netlist. The replica
-   wordline also falls only 0.47 ns after the next edge, just before RSL
-   falls. The lever is the evaluate path, above all the sense stage. Open.
+   falls at about 0.04 V per 100 ps, and FIRE comes 2.56 ns after the edge.
+   DONE rose at 3.30 ns, PRE_N fell at 4.10 ns, and the replica, its sense
+   stage and the trim then took 2.2 ns more to reset one after the other
+   (SN to DETECT 0.45 ns through the weak trip device, DETECT_B 0.32 ns,
+   FIRE 0.2 ns, the ramp 0.37 ns, DONE 0.63 ns), so DONE fell 6.32 ns after
+   the edge. The next search started with DONE high, CUT fell 0.41 ns in
+   and its lines never fell (cutoff bench at ss_cold, 15 wrong outputs).
+   Two resets now run beside the chain instead of after it. The replica's
+   RSL precharge and its match-line precharge take SE instead of PRE_N, so
+   the replica starts to reset when SE falls at DONE, 0.5 ns before PRE_N.
+   The trim ramp has a 2u PMOS on the inverse of LE, so DONE falls about
+   0.5 ns after LE rises whatever FIRE does; that PMOS also holds the ramp
+   against the starved tail while FIRE is still high, so no series enable
+   is needed. DONE now falls 4.9 ns after the edge, FIRE 4.8 ns, and the
+   cutoff bench at ss_cold has no wrong output (margin 1127 ps at code 100).
+   At tt the margin is 731 ps and code 000 of the trim takes 373 ps, 9 ps
+   more than before.
 
-Wordline shifter with WL as one of its nodes
-   The hv pull-down at VDD (33 uA/um at sf_cold) could not beat the WL PMOS
-   (175 uA/um), so the fall took 1.4 ns at sf_cold with about 0.4 pC of
-   crossover from VWL. The gate node is now held by a weak keeper and
-   released by a strong PMOS driven from a release node, and the release
-   node is held by a 0.3u PMOS during a write, because it was coupled down
-   to 1.9 V and drew 24 uA from VWL at sf_cold. The fall is 355 ps at tt
-   (wordline bench) and VWL takes 0.57 pJ a search in the macro, from
-   0.90 pJ.
+Search backstop before DONE at ss_cold
+   CUT's backstop took tap 4, which rises 2.83 ns after the edge at ss_cold,
+   and DONE comes at 3.3 to 3.6 ns there, so at ss_cold CUT was set by the
+   timer through the weak backstop device rather than by the replica. The
+   backstop now has its own timer (tap 5, 6u square MIM on the same 0.3u/2u
+   discharge device) and a 2u device, and CUT falls from it 2.61 ns after
+   the edge at tt, 2.20 ns at ff_hot and 3.87 ns at ss_cold (control
+   bench). A skewed inverter on the tap 4 node was tried first. With a weak
+   PMOS it never rose above 0.53 V at ss_cold, and with a 0.3u PMOS it came
+   only 1.12 times as late as tap 4.
 
-Select device too small at sf_cold
-   With 8u the set device pulled the gate node down too slowly and the
-   wordline was below 0.9 VWL at the bench's sample at sf_cold. It is 16u,
-   which loads each SEL with about 40 fF more.
+Replica rewrite into the next search
+   To end the replica wordline earlier at ss_cold, the rewrite timer's MIM
+   went from 3.3u to 2.4u square. The replica wordline driver then never
+   switched at ss_cold, the replica's stored 1 stayed at 0.72 V, and the
+   cutoff bench gave 45 wrong outputs. At ss and 85 C (the search-delay
+   condition) the 3.3u pulse was 1.1 ns wide and began 4.27 ns after the
+   edge of a write, so the replica wordline was still high when RSL fell in
+   the next search. The replica lost its 1, never fired, and the trimmed
+   bench there gave 94 wrong outputs and 16 wrong trits. RWP now starts
+   from the run latch itself, a stage ahead of LE, and the MIM is 2.8u
+   square. The cutoff bench then has no wrong output at tt, ss_cold,
+   ff_hot and ss at 85 C, but at ss and 85 C the replica wordline still
+   falls only as RSL starts to fall, so that margin is close to zero.
 
-One-sided capture switch in the match latch
-   A PMOS and NMOS in series stalled a low near the PMOS threshold, two NMOS
-   passed a high of only about 0.4 V, and one NMOS on the window failed at
-   ss_cold and sf_cold. The latch uses a full transmission gate on a window
-   fed from PRE_N, 10 devices, and 0.18 pJ a search for 16 latches.
+Operation decode after a late cycle end
+   After a backstop search at ss_cold the run ends only 0.35 ns before the
+   next edge, and the operation latches and their NOR decode took 0.58 ns
+   from LE to a new operation, so PRE_N rose to 0.54 V for a moment in the
+   idle cycle that followed (control bench at ss_cold, errors = 1). The
+   pass gates are now 0.6u and the decode gates 2u/0.6u (0.37 ns), and RWP
+   loads the run latch. The control bench at ss_cold passes, with PRE_N
+   still rising to 0.32 V there. This case needs a replica that never
+   fires.
 
-A faster sense stage by sizing alone
-   Seven sizings of the PMOS-input trip stage gave 227 to 261 ps at tt. At
-   the trip its 3u PMOS has only about 0.45 V of gate drive, so the stage
-   switches once SN is about 0.15 V below the DC trip. An NMOS-input stage
-   enabled from MLPRE_N tracked the knee the wrong way (0.70 V at fs_hot,
-   below the knee), and a gate-at-VDD NMOS that tracks the knee sat only
-   0.09 V above it at fs_hot with a soft output. Neither was kept. The stage
-   lost its SN precharge device (SN now precharges from ML through the
-   cut-off gate, which is on in every precharge) and one stack device, 10
-   devices.
+Drawn slices
+------------
 
-Trim alternatives
-   A poly resistor in place of the starved device gave a step ratio of 2.2
-   from ss_cold to ff_hot against 1.6. Switching the loads at their bottom
-   plate let a floating plate go to about -0.55 V on the falling ramp, where
-   its junction clamped it and the ramp stalled. The current trim stays.
+These notes come from drawing ``match_row`` and ``replica_row`` with
+``layout/slices.tcl`` and running DRC, LVS and extraction on them.
 
-Row bench under KLU
-   With KLU the row bench's operating point failed (singular matrix at a
-   floating line) and no figure came out. The bench now sets a 1 TOhm shunt
-   on every node, which moves a storage node by far less than a millivolt
-   over the run.
+Subcells missing from the GDS
+   Magic's ``save`` with a path renamed the cells, so the GDS held no
+   subcells. The script writes only GDS.
 
-Solver settings
-   On the cutoff bench KLU took 17 % less CPU than the default solver for the
-   same iterations and waveforms within 0.5 uV. A charge tolerance of 1e-13
-   halved the iterations (5,694 against 8,177) and removed nearly every
-   rejected time point. Against a run at reltol 1e-4, the differences
-   between a cut-off edge and a sense crossing moved by 3 to 8 ps at reltol
-   1e-3 and by 7 to 10 ps with the charge tolerance added, so both are now
-   the project's settings. With that tolerance the step bound sets the time
-   step almost everywhere (about 10 points every 0.5 ns at 50 ps). A bound of
-   75 ps took 12 % fewer iterations and moved crossings by at most 12 ps; at
-   200 ps the control's timers went wrong by about 400 ps. The macro decks
-   use 75 ps. The retention deck, which holds for 5 us, takes the default
-   charge tolerance back so that its quiet holds take long steps.
+Substrate ties below the pSD area
+   The 0.3 x 0.3 um ties in the cells broke KLayout's minimum pSD area of
+   0.25 um2. They are 0.3 x 0.8 um.
+
+Metal1 and contact rules in the sense strip
+   The p-contact tops came within 0.15 um of the VDD rail and several pads
+   were too small for Magic's Metal1 area, poly-contact enclosure and via
+   enclosure rules. The pads are larger and the rail sits at 4.49 to
+   4.77 um.
+
+TopVia1 too close to the MIM contact
+   Magic keeps a TopVia1 1.117 um from the Vmim contact, which set the row
+   pitch at 4.92 um instead of the planned 4.68 um.
+
+Sense node coupled to the match line
+   SN's Metal2 wire ran between the two ML Metal2 wires, coupled 1.6 fF and
+   pulled the isolated sense node down to 0.95 V (row bench at tt on the
+   extracted slice). SN runs on Metal1 now, with 0.67 fF left, and the
+   node holds 1.06 V.
+
+Match line twice its wire estimate
+   The drawn match line carries 22.1 fF of wire (22.9 fF in the replica)
+   against the 10 fF estimate, because the row is 122 um long rather than
+   the 50 um assumed. On the extracted slice the single-trit fall in the
+   row bench at tt is 368 ps against 318 ps on the schematic. The pitch is
+   set by one TopMetal1 strip per storage node on the MIM's top plate.
