@@ -1,4 +1,4 @@
-* read path: sense reference and one sense amplifier over the four line states
+* read path: sense reference and 16 sense amplifiers, one over the four line states
 
 .subckt source_buffer in out VDD VSS
 XMp1 mid in VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -34,8 +34,23 @@ XCNBIT NBIT 0 cap_cmim w=4.03u l=4.03u m=1
 XREF REN VREF VDD 0 sense_reference
 X1 BIT NBIT VREF SAE Q QM VDD 0 sense_amp
 
-* the VREF inputs of the other 15 sense amplifiers (0.5u and 1u each), and the VREF wire estimate
-XMREF 0 VREF 0 0 sg13_lv_nmos w=22.5u l=0.13u ng=45 m=1
+* the other 15 sense amplifiers on VREF, their lines undischarged, so their
+* kickback on SAE reaches VREF as in the macro; and the VREF wire estimate
+XO1 VDD VDD VREF SAE QO1 QMO1 VDD 0 sense_amp
+XO2 VDD VDD VREF SAE QO2 QMO2 VDD 0 sense_amp
+XO3 VDD VDD VREF SAE QO3 QMO3 VDD 0 sense_amp
+XO4 VDD VDD VREF SAE QO4 QMO4 VDD 0 sense_amp
+XO5 VDD VDD VREF SAE QO5 QMO5 VDD 0 sense_amp
+XO6 VDD VDD VREF SAE QO6 QMO6 VDD 0 sense_amp
+XO7 VDD VDD VREF SAE QO7 QMO7 VDD 0 sense_amp
+XO8 VDD VDD VREF SAE QO8 QMO8 VDD 0 sense_amp
+XO9 VDD VDD VREF SAE QO9 QMO9 VDD 0 sense_amp
+XO10 VDD VDD VREF SAE QO10 QMO10 VDD 0 sense_amp
+XO11 VDD VDD VREF SAE QO11 QMO11 VDD 0 sense_amp
+XO12 VDD VDD VREF SAE QO12 QMO12 VDD 0 sense_amp
+XO13 VDD VDD VREF SAE QO13 QMO13 VDD 0 sense_amp
+XO14 VDD VDD VREF SAE QO14 QMO14 VDD 0 sense_amp
+XO15 VDD VDD VREF SAE QO15 QMO15 VDD 0 sense_amp
 CREFWIRE VREF 0 20f
 * Q and QM each drive an output buffer
 XMQP VDD Q VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1

@@ -291,3 +291,64 @@ corner is named.
        after each edge
      - 0 errors at tt, ss_cold, sf_cold and ff_hot. The whole pattern with
        1 ns and 4 ns high times at ss_cold is not run yet.
+
+Corner crossings
+----------------
+
+The specification's corners pair slow transistors with the low supply and
+cold, and fast ones with the high supply and heat. We ran every block bench
+once at the two other pairings, outside CI, with ``signoff sim`` on the
+circuit of commit c8badec: ss at 0 C with VDD 1.32 V and VWL 2.25 V
+(``--corner ss_cold --at vdd=1.32``), and ff at 85 C with VDD 1.08 V and
+VWL 2.75 V (``--corner ff_hot --at vdd=1.08``). Each was compared with the
+same bench at ss_cold and ff_hot.
+
+Every bench (cell, row, column, wordline, decoder, readout, latch, trim and
+control) reported no errors at both crossings, and no measure failed. The
+sense trip stays 0.23 V above the held-line knee at both crossings (cell
+bench), against 0.18 V at ss_cold, and the held line under the spread-fill
+load stays 0.40 V and 0.27 V above the knee plus 0.2 V (column bench). No
+new miss appeared. The trim delay's fixed part (173 ps and 190 ps over the
+guard, trim bench) and the sense stage (255 ps from the crossing to MISS at
+the ff crossing, row bench) miss their budgets as they do at the corners,
+and the VWL energy of the wordline bench is highest at the ff crossing
+(0.71 pJ a search, nearly all in the replica's driver).
+
+The readout bench was also run by hand with the resistor corner crossed
+against the transistors: ff transistors with wcs resistors, and ss
+transistors with bcs resistors. VREF moved by at most 2.4 mV and the sense
+delay by at most 8 ps, so the divider need not track the transistor
+corner. The same runs showed that the bench's stand-in load on VREF hid a
+kick of up to 163 mV when all 16 amplifiers fire. The bench now carries the
+other 15 sense amplifiers on VREF; it then gives no error, with a sense
+delay of 305 ps at tt, 491 ps at ss_cold and 213 ps at ff_hot. The sense
+amplifier decides about 55 mV above VREF at ff and 25 mV below it at ss,
+well inside the read margins.
+
+At ss_cold itself the control bench failed once on commit c8badec: PRE_N
+rose to 0.543 V in the idle cycle that follows a backstop search, because
+the operation latches opened only 0.49 ns before the next edge. The design
+notes ("Operation decode after a late cycle end") give the fix.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of the
+project, with its first lines saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``tests/faults/swapped_keeper_gates.patch``
+     - The column driver's keeper gates swapped between BIT and NBIT, so
+       each keeper holds the line that should fall.
+     - ``window_errors_default`` (cutoff bench at tt): 31 wrong outputs in
+       a run of the patched copy by hand.
+   * - ``tests/faults/missing_detect_via.patch``
+     - The via from DETECT to the second sense inverter left out of the
+       slice script.
+     - LVS of ``match_row`` (77 nets against 76).
