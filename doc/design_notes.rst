@@ -388,7 +388,16 @@ Replica rewrite into the next search
    from the run latch itself, a stage ahead of LE, and the MIM is 2.8u
    square. The cutoff bench then has no wrong output at tt, ss_cold,
    ff_hot and ss at 85 C, but at ss and 85 C the replica wordline still
-   falls only as RSL starts to fall, so that margin is close to zero.
+   falls only as RSL starts to fall, so that margin is close to zero. The
+   trimmed bench at ss and 85 C (sign-off rehearsal) still gives 14 wrong
+   outputs, all in one search of the pattern (search 20, every mismatching
+   row reads MATCH 1). That run was not traced; the likely cause is the
+   same rewrite reaching into the search after a write, whose rewrite
+   starts late because a write ends at tap 4. Starting the rewrite at
+   tap 3 in writes and reads, with the hold taken from LE, moved the
+   rewrite after a search 0.4 ns later, and the cutoff bench at ss and
+   85 C gave 23 wrong outputs, so that change was not kept. The pulse is
+   1.2 ns wide there against 0.6 ns at ss_cold. Open, listed.
 
 Operation decode after a late cycle end
    After a backstop search at ss_cold the run ends only 0.35 ns before the
@@ -399,6 +408,21 @@ Operation decode after a late cycle end
    loads the run latch. The control bench at ss_cold passes, with PRE_N
    still rising to 0.32 V there. This case needs a replica that never
    fires.
+
+Energy attempts
+   The search bench at tt gives 8.04 pJ a search against 3.5 pJ (sign-off
+   rehearsal of this circuit). Three levers were tried. Ending the evaluate
+   phase at DONE with keepers on only while SE is high brought the first
+   circuit's 9.0 pJ to 7.93 pJ (search bench in the sign-off run of the
+   second circuit). A diode foot under the pull-down tails, to raise the
+   pulled line to about 0.25 V and cut the cells' current, stalled the line
+   at 0.5 to 0.9 V ("Diode foot for a raised low line"). Cheaper column
+   drivers, with a shared tail or key devices on the lines, put the line
+   over 50 fF ("Cheaper column drivers over the line budget"). The keepers
+   still take 2.47 pJ, because the mismatching rows draw the cells' current
+   until DONE, about 1.2 ns past the slowest single-trit crossing at tt, and
+   the control takes 2.10 pJ in its timers and its PRE_N, SE, LE and CUT
+   drivers. The row stays open with its figure.
 
 Drawn slices
 ------------

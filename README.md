@@ -13,9 +13,10 @@ every match line once a replica row, written like a real row and holding the
 slowest single-trit mismatch, has fallen. The evaluate phase ends at that
 moment (DONE), so the keepers stop feeding the mismatching rows.
 
-This is the second whole circuit: every block is on the kit's transistors and
-nothing is drawn yet. Every figure below is from the schematic with estimated
-wire loads.
+This is the second whole circuit: every block is on the kit's transistors.
+The match-line slice and the replica slice are drawn in Magic and pass DRC and
+LVS, but the macro benches still simulate the schematic slices, so every macro
+figure below is from the schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -61,58 +62,75 @@ amplifiers (SAE).
 
 ## Results
 
-Schematic, from the sign-off run of `.ci/run` in a fresh clone (commit
-5716158), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
+Schematic, from the sign-off rehearsal (`signoff run` on each configuration,
+commit c1a2488), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
 `signoff sim signoff/globalsearch.toml BENCH --corner CORNER` repeats a bench.
 
-| Row | Limit | Figure | Bench | Status |
-|---|---|---|---|---|
-| search_default | 0 wrong outputs | 0 of 288 | search, tt | met |
-| margin_default | at least 150 ps | 721 ps | cutoff, tt | met |
-| match_level_default (own row) | at least 0.8 V | 1.17 V | cutoff, tt | met |
-| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | met |
-| search_trimmed | 0 wrong outputs | 0 at tt, ff_hot, fs_hot, sf_cold; 123 at ss_cold (106 at 85 C) | trimmed | missed at ss_cold |
-| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | met |
-| margin_trimmed | at least 150 ps | 567 to 1031 ps; none at ss_cold | trimmed | missed at ss_cold |
-| match_level_trimmed | at least 0.8 V | 1.05 V lowest (ss_cold) | trimmed | met |
-| margin_mismatch | at least 150 ps | 494 ps lowest of 20 samples | margin | met |
-| match_level_mismatch | at least 0.8 V | 1.17 V lowest of 20 samples | margin | met |
-| retention (1 us, ff_hot) | at least 0 ps | 834 ps | retention, ff_hot | met |
-| retention_stretch (5 us, ff_hot) | at least 0 ps | 838 ps | retention, ff_hot | met |
-| energy | at most 3.5 pJ | 7.93 pJ | search, tt | missed |
-| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged: the slice is not drawn; 4.80 ns on the schematic, where the search fails | trimmed | pending |
+| Row | Limit | Figure | Bench | View | Status |
+|---|---|---|---|---|---|
+| search_default | 0 wrong outputs | 0 of 288 | search, tt | schematic | met |
+| margin_default | at least 150 ps | 723 ps | cutoff, tt | schematic | met |
+| match_level_default (own row) | at least 0.8 V | 1.18 V | cutoff, tt | schematic | met |
+| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | schematic | met |
+| search_trimmed | 0 wrong outputs | 0 at every corner | trimmed | schematic | met |
+| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | schematic | met |
+| margin_trimmed | at least 150 ps | 563 ps (ff_hot) to 1138 ps (ss_cold) | trimmed | schematic | met |
+| match_level_trimmed | at least 0.8 V | 1.03 V lowest (ss_cold) | trimmed | schematic | met |
+| margin_mismatch | at least 150 ps | 486 ps lowest of 20 samples | margin | schematic | met |
+| match_level_mismatch | at least 0.8 V | 1.17 V lowest of 20 samples | margin | schematic | met |
+| retention (1 us, ff_hot) | at least 0 ps | 852 ps | retention, ff_hot | schematic | met |
+| retention_stretch (5 us, ff_hot) | at least 0 ps | 844 ps | retention, ff_hot | schematic | met |
+| energy | at most 3.5 pJ | 8.04 pJ | search, tt | schematic | missed |
+| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged on the slice; 3.93 ns (0 C) and 4.80 ns (85 C) on the schematic | trimmed | schematic | pending |
+| match_level_slice (match_row, own row) | at least 0.8 V | 1.04 V lowest (ss_cold) | row on the extracted slice | extracted | met |
+| replica_stored_high (replica_row, own row) | at least 0.8 V | 1.00 V lowest (ss_cold) | row on the extracted slice | extracted | met |
+| slice area (each slice, own row) | at most 640 um2 | 602.6 um2 | layout | layout | met |
 
-The search bench also reads every row back (0 of 272 trits wrong), refreshes
-row 7 (read, write back, search with all-0 and all-1 keys) and takes 2.22 ns
-from the clock edge to the last settled MATCH output (1.56 ns at ff_hot,
-3.17 ns at sf_cold in the trimmed bench). At tt the trim search
-passes every code, so the passing run is clipped at both ends and the rule
-picks code 100.
+The trimmed bench picks code 100 at every corner, where every code passes, so
+the passing run touches both ends of the code range. It takes 2.24 ns from the
+clock edge to the last settled MATCH output at tt, 1.56 ns at ff_hot, 1.89 ns
+at fs_hot, 3.21 ns at sf_cold and 3.93 ns at ss_cold. At ss, 1.08 V and 85 C,
+the condition of the search-delay row, one search of the pattern reads wrong
+(14 outputs, listed in `signoff/pending`). The search bench also reads every
+row back and refreshes row 7, all right.
 
-Energy per search at tt, by block group (search bench in the same sign-off
-run, each group on its own copy of VDD; the keepers and the line precharge
-are the channel charge of those devices inside the column drivers):
+Energy per search at tt, by block group (search bench in the same rehearsal,
+each group on its own copy of VDD; the keepers and the line precharge are the
+channel charge of those devices inside the column drivers):
 
 | Part | pJ |
 |---|---|
 | keepers, up to the end of the evaluate phase | 2.47 |
 | line precharge | 0.74 |
 | rest of the column drivers | 0.56 |
-| control | 2.02 |
-| match sense and match-line precharge (array) | 0.86 |
-| wordline rail VWL (replica rewrite) | 0.57 |
-| trim delay | 0.27 |
-| match latches and MATCH loads | 0.18 |
-| replica driver | 0.17 |
-| wordline drivers on VDD | 0.09 |
-| total | 7.93 |
+| control | 2.10 |
+| match sense and match-line precharge (array) | 0.87 |
+| wordline rail VWL (replica rewrite) | 0.56 |
+| trim delay | 0.32 |
+| match latches and MATCH loads | 0.17 |
+| replica driver | 0.16 |
+| wordline drivers on VDD | 0.08 |
+| total | 8.04 |
 
 The keepers dominate. Their current is set by the mismatching rows, and it
 flows until DONE, which comes about 1.2 ns after the slowest single-trit
-crossing at tt because the sense stage (241 ps) and the trim delay (code 000
-at 364 ps) are over their budgets. At ss_cold the replica fires so late that
-the control's backstop ends the search. Both are listed in `signoff/pending`,
-with every other row that is not met yet.
+crossing at tt because the replica tracks a line carrying 16 discharging rows
+and the sense stage (241 ps) and the trim delay (code 000 at 373 ps) are over
+their budgets. The row is listed in `signoff/pending`, with every other row
+that is not met yet.
+
+## Drawn slices
+
+`layout/slices.tcl` draws `match_row` and `replica_row` side by side in one
+Magic script (`make layout`), at a cell pitch of 6.56 um along the match line
+and a row pitch of 4.92 um; each slice is 122.2 um by 4.9 um. Each has its own
+configuration of kind analog (`signoff/match_row.toml`,
+`signoff/replica_row.toml`) with DRC, LVS, extraction (capacitance only) and a
+row of the row bench on the extracted slice. The extracted match line carries
+22.1 fF of wire (22.9 fF in the replica) against the 10 fF estimate that the
+macro decks still use.
+
+![The two drawn slices](doc/slices.png)
 
 ## Using it
 
@@ -124,8 +142,8 @@ make && signoff sim signoff/globalsearch.toml search --corner tt   # the macro's
 .ci/run                                                             # the tests
 ```
 
-`.ci/run` installs what is missing from Debian and PyPI, builds every netlist
-and bench stimulus from source (`make`), runs the unit tests of the model and
+`.ci/run` installs what is missing from Debian and PyPI, builds every netlist,
+bench stimulus and slice layout from source (`make`), runs the unit tests of the model and
 measurement code (`make unit`), runs `signoff run` whole on each configuration
 in `signoff/` and prints `signoff/pending`. It fails on SIGNOFF FAIL or
 SIGNOFF ERROR.
@@ -134,8 +152,9 @@ SIGNOFF ERROR.
 from a registry. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
-Tools: ngspice 45 with the kit's OSDI models, xschem, GNU make and Python 3
-with NumPy.
+Tools: ngspice 45 with the kit's OSDI models, xschem, Magic (the slices),
+GNU make and Python 3 with NumPy. `signoff` runs KLayout and netgen for DRC
+and LVS.
 
 ## Pins
 
@@ -163,38 +182,35 @@ with NumPy.
 | `model/` | the stored-state and match tables, read encoding and the trim rule |
 | `tests/cases/` | the written pattern, its keys and the window fills |
 | `tests/unit/` | tests of the model and the measurement code |
-| `signoff/` | configuration, locked limits and `pending` |
+| `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
+| `layout/` | the Magic script of the two slices and the script of their picture |
+| `signoff/` | configurations of the macro and of each drawn slice, locked limits and `pending` |
 | `doc/` | design review table and design notes |
 
 ## Device counts and CPU time
 
 Counted from the leaf netlists that `make` builds (subcircuits expanded,
-sources and capacitors left out): search_core holds 2,755 MOS devices and the
-whole macro 3,374, of which the 272 cells are 1,088. Per block: tcam_cell 4,
+sources and capacitors left out): search_core holds 2,762 MOS devices and the
+whole macro 3,381, of which the 272 cells are 1,088. Per block: tcam_cell 4,
 match_sense 10, match_latch 10, column_driver 48, replica_driver 37,
 wordline_driver 20, row_decoder 106, sense_amp 32, sense_reference 1,
-trim_delay 25, timing_control 167.
+trim_delay 28, timing_control 171.
 
 The macro decks run with KLU, a charge tolerance of 1e-13 and a 75 ps step
 bound (design notes, "Solver settings"). A search_core cycle then costs about
-8 s of CPU and a macro cycle about 10 s. CPU time of each bench in the
-sign-off run of `.ci/run` in a fresh clone (commit 5716158), from its run
-folders, on 8 cores:
+8 s of CPU and a macro cycle about 10 s. Time of each bench in the sign-off
+rehearsal (commit c1a2488), from the first to the last file of each run folder
+(one ngspice process a run, 8 runs at once on 8 cores):
 
-| Bench | Runs | Cycles each | CPU |
+| Bench | Runs | Cycles each | Time |
 |---|---|---|---|
-| margin (trim search, 20 mismatch samples) | 20 | 38 | 93.7 min, 5.3 min the longest |
-| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 9 + 52 | 95.9 min, 14.6 min the longest |
-| search (whole pattern, default code) | 1 | 52 | 8.5 min |
-| cutoff | 1 | 9 | 1.5 min |
-| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.1 min |
+| margin (trim search, 20 mismatch samples) | 20 | 38 + 9 | 89.5 min, 4.9 min the longest |
+| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 9 + 52 | 93.3 min, 13.9 min the longest |
+| search (whole pattern, default code) | 1 | 52 | 7.5 min |
+| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.3 min |
+| cutoff | 1 | 9 | 1.2 min |
 
 The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
-search_delay, so ss_cold at 0 C runs twice. That `.ci/run` took 32 min wall
-and 201 CPU-min (user time). It ended SIGNOFF FAIL only because
-readback_trimmed, listed as pending, was met at every corner. With the list
-and this README corrected, `.ci/run` in a fresh clone of commit 8ab2eac took
-29 min 20 s wall and 183 CPU-min (user time) on 8 cores and ended SIGNOFF
-OPEN with exit status 0, every failing row listed in `signoff/pending`. The
-only change after it removed the CPU row from that list and updated this
-paragraph.
+search_delay, so ss_cold at 0 C runs twice. The rehearsal's `signoff run` of
+the macro took 32 min 52 s wall and 193.5 CPU-min (user time), and the two
+slice configurations 0.6 CPU-min each, close to the 200 CPU-min budget.
