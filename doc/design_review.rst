@@ -181,9 +181,8 @@ corner is named.
      - cutoff bench (window, held-line sag), trimmed bench at every corner
      - 0 wrong outputs, full-match line 1.17 V at the cut-off, held lines sag
        at most 0.07 V, no full-match line reaches 0.8 V before the next edge
-       (window at least 3.6 ns). The trim search passes every code at tt,
-       ff_hot, fs_hot and sf_cold in the sign-off rehearsal, and fails at
-       ss_cold for another cause (README).
+       (window at least 3.6 ns). The trim search passes every code at all
+       five corners in the sign-off rehearsal of commit c1a2488.
    * - S2
      - The evaluate phase ran until the clock fell, so lines and match lines
        drained fully.
@@ -202,7 +201,8 @@ corner is named.
      - Clock to line 400 ps, line to trip 757 ps (slowest single-trit
        case), margin 718 ps at code 100, cut to MATCH 345 ps (cutoff bench),
        delay 2.22 ns (search bench). The sense stage and trim fixed part
-       still miss their budgets, and ss_cold fails (pending).
+       still miss their budgets. At ss_cold the search is right but takes
+       3.93 ns (trimmed bench, rehearsal), over 3.0 ns (pending).
    * - S4
      - Reads returned X: 175 of 272 trits wrong.
      - high
