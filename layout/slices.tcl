@@ -345,6 +345,15 @@ proc bit_pin {name i side} {
     pin $name m2 [expr {$x + 0.45}] 1.80 [expr {$x + 0.75}] 2.00
 }
 
+# supply pins, the match-line label and the GDS of one slice
+proc finish_row {name} {
+    pin VDD m1 [expr {$::sense_x + 2.0}] 4.49 [expr {$::sense_x + 2.4}] 4.77
+    pin VSS m1 [expr {$::sense_x + 2.0}] 0.05 [expr {$::sense_x + 2.4}] 0.33
+    box 10um 4.30um 10.4um 4.56um
+    label ML c m1
+    gds write $::out_dir/$name.gds
+}
+
 # match_row
 place_row match_row
 for {set i 0} {$i < $cells} {incr i} {bit_pin BIT$i $i 0}
@@ -355,11 +364,7 @@ sense_pad RSEL $rsel_pad
 sense_pad CUT $cut_pad
 sense_pad CUT_N $cutn_pad
 sense_pad MISS $miss_pad m2
-pin VDD m1 [expr {$sense_x + 2.0}] 4.49 [expr {$sense_x + 2.4}] 4.77
-pin VSS m1 [expr {$sense_x + 2.0}] 0.05 [expr {$sense_x + 2.4}] 0.33
-box 10um 4.30um 10.4um 4.56um
-label ML c m1
-gds write $out_dir/match_row.gds
+finish_row match_row
 
 # replica_row: NBIT of every cell to its VSS stack, read pull-down off,
 # cut-off held on
@@ -382,10 +387,6 @@ for {set i 1} {$i < $cells} {incr i} {bit_pin DL$i $i 0}
 pin RWL m1 0.4 0.03 0.8 0.29
 sense_pad MLPRE_N $mlpre_pad
 sense_pad FIRE $miss_pad m2
-pin VDD m1 [expr {$sense_x + 2.0}] 4.49 [expr {$sense_x + 2.4}] 4.77
-pin VSS m1 [expr {$sense_x + 2.0}] 0.05 [expr {$sense_x + 2.4}] 0.33
-box 10um 4.30um 10.4um 4.56um
-label ML c m1
-gds write $out_dir/replica_row.gds
+finish_row replica_row
 
 quit -noprompt
