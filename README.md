@@ -213,4 +213,13 @@ rehearsal (commit c1a2488), from the first to the last file of each run folder
 The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
 search_delay, so ss_cold at 0 C runs twice. The rehearsal's `signoff run` of
 the macro took 32 min 52 s wall and 193.5 CPU-min (user time), and the two
-slice configurations 0.6 CPU-min each, close to the 200 CPU-min budget.
+slice configurations 0.6 CPU-min each.
+
+`.ci/run` in a fresh clone of commit 96e5b58, with `../shared` beside it and an
+empty HOME, took 34 min 30 s wall and 201.6 CPU-min (user and system time) on
+8 cores, 1.6 CPU-min over the 200 CPU-min budget (listed in
+`signoff/pending`). It ended with exit status 0: SIGNOFF OPEN for the macro
+(every failing row listed in `signoff/pending`) and SIGNOFF PASS for both
+slices, with the same figures as the rehearsal. The only change after it
+folded the repeated end of both slices in `layout/slices.tcl` into one
+procedure and recorded this run.
