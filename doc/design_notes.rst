@@ -360,7 +360,8 @@ Cycle overrun at ss_cold
    The trim ramp has a 2u PMOS on the inverse of LE, so DONE falls about
    0.5 ns after LE rises whatever FIRE does; that PMOS also holds the ramp
    against the starved tail while FIRE is still high, so no series enable
-   is needed. DONE now falls 4.9 ns after the edge, FIRE 4.8 ns, and the
+   is needed. A first version had one, a 2u NMOS on the inverse of LE in
+   the ramp's discharge path, and it added 55 ps to code 000 at tt. DONE now falls 4.9 ns after the edge, FIRE 4.8 ns, and the
    cutoff bench at ss_cold has no wrong output (margin 1127 ps at code 100).
    At tt the margin is 731 ps and code 000 of the trim takes 373 ps, 9 ps
    more than before.
