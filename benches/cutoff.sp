@@ -13,25 +13,27 @@ VWL VWL 0 {vwl}
 .control
 set num_threads=1
 
+* sense nodes by their names in the extracted slice (xsense_sn), which sits
+* below the levels of this deck, where signoff does not rename probes
 save v(clk) v(xdut.cut) v(xdut.cut_n)
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-+ v(xdut.xarray.xrow0.ml) v(xdut.xarray.xrow0.xsense.sn)
-+ v(xdut.xarray.xrow1.ml) v(xdut.xarray.xrow1.xsense.sn)
-+ v(xdut.xarray.xrow2.ml) v(xdut.xarray.xrow2.xsense.sn)
-+ v(xdut.xarray.xrow3.ml) v(xdut.xarray.xrow3.xsense.sn)
-+ v(xdut.xarray.xrow4.ml) v(xdut.xarray.xrow4.xsense.sn)
-+ v(xdut.xarray.xrow5.ml) v(xdut.xarray.xrow5.xsense.sn)
-+ v(xdut.xarray.xrow6.ml) v(xdut.xarray.xrow6.xsense.sn)
-+ v(xdut.xarray.xrow7.ml) v(xdut.xarray.xrow7.xsense.sn)
-+ v(xdut.xarray.xrow8.ml) v(xdut.xarray.xrow8.xsense.sn)
-+ v(xdut.xarray.xrow9.ml) v(xdut.xarray.xrow9.xsense.sn)
-+ v(xdut.xarray.xrow10.ml) v(xdut.xarray.xrow10.xsense.sn)
-+ v(xdut.xarray.xrow11.ml) v(xdut.xarray.xrow11.xsense.sn)
-+ v(xdut.xarray.xrow12.ml) v(xdut.xarray.xrow12.xsense.sn)
-+ v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense.sn)
-+ v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense.sn)
-+ v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense.sn)
++ v(xdut.xarray.xrow0.ml) v(xdut.xarray.xrow0.xsense_sn)
++ v(xdut.xarray.xrow1.ml) v(xdut.xarray.xrow1.xsense_sn)
++ v(xdut.xarray.xrow2.ml) v(xdut.xarray.xrow2.xsense_sn)
++ v(xdut.xarray.xrow3.ml) v(xdut.xarray.xrow3.xsense_sn)
++ v(xdut.xarray.xrow4.ml) v(xdut.xarray.xrow4.xsense_sn)
++ v(xdut.xarray.xrow5.ml) v(xdut.xarray.xrow5.xsense_sn)
++ v(xdut.xarray.xrow6.ml) v(xdut.xarray.xrow6.xsense_sn)
++ v(xdut.xarray.xrow7.ml) v(xdut.xarray.xrow7.xsense_sn)
++ v(xdut.xarray.xrow8.ml) v(xdut.xarray.xrow8.xsense_sn)
++ v(xdut.xarray.xrow9.ml) v(xdut.xarray.xrow9.xsense_sn)
++ v(xdut.xarray.xrow10.ml) v(xdut.xarray.xrow10.xsense_sn)
++ v(xdut.xarray.xrow11.ml) v(xdut.xarray.xrow11.xsense_sn)
++ v(xdut.xarray.xrow12.ml) v(xdut.xarray.xrow12.xsense_sn)
++ v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense_sn)
++ v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense_sn)
++ v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense_sn)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9) v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15)
 + v(nbit0) v(nbit1) v(nbit2) v(nbit3) v(nbit4) v(nbit5) v(nbit6) v(nbit7) v(nbit8) v(nbit9) v(nbit10) v(nbit11) v(nbit12) v(nbit13) v(nbit14) v(nbit15)
 * the step is bounded at 75 ps: with the project's charge tolerance the bound sets the accuracy
@@ -40,37 +42,37 @@ tran 50p $&tstop 0 75p uic
 let cut = v(xdut.cut)
 let cut_n = v(xdut.cut_n)
 let ml0 = v(xdut.xarray.xrow0.ml)
-let sn0 = v(xdut.xarray.xrow0.xsense.sn)
+let sn0 = v(xdut.xarray.xrow0.xsense_sn)
 let ml1 = v(xdut.xarray.xrow1.ml)
-let sn1 = v(xdut.xarray.xrow1.xsense.sn)
+let sn1 = v(xdut.xarray.xrow1.xsense_sn)
 let ml2 = v(xdut.xarray.xrow2.ml)
-let sn2 = v(xdut.xarray.xrow2.xsense.sn)
+let sn2 = v(xdut.xarray.xrow2.xsense_sn)
 let ml3 = v(xdut.xarray.xrow3.ml)
-let sn3 = v(xdut.xarray.xrow3.xsense.sn)
+let sn3 = v(xdut.xarray.xrow3.xsense_sn)
 let ml4 = v(xdut.xarray.xrow4.ml)
-let sn4 = v(xdut.xarray.xrow4.xsense.sn)
+let sn4 = v(xdut.xarray.xrow4.xsense_sn)
 let ml5 = v(xdut.xarray.xrow5.ml)
-let sn5 = v(xdut.xarray.xrow5.xsense.sn)
+let sn5 = v(xdut.xarray.xrow5.xsense_sn)
 let ml6 = v(xdut.xarray.xrow6.ml)
-let sn6 = v(xdut.xarray.xrow6.xsense.sn)
+let sn6 = v(xdut.xarray.xrow6.xsense_sn)
 let ml7 = v(xdut.xarray.xrow7.ml)
-let sn7 = v(xdut.xarray.xrow7.xsense.sn)
+let sn7 = v(xdut.xarray.xrow7.xsense_sn)
 let ml8 = v(xdut.xarray.xrow8.ml)
-let sn8 = v(xdut.xarray.xrow8.xsense.sn)
+let sn8 = v(xdut.xarray.xrow8.xsense_sn)
 let ml9 = v(xdut.xarray.xrow9.ml)
-let sn9 = v(xdut.xarray.xrow9.xsense.sn)
+let sn9 = v(xdut.xarray.xrow9.xsense_sn)
 let ml10 = v(xdut.xarray.xrow10.ml)
-let sn10 = v(xdut.xarray.xrow10.xsense.sn)
+let sn10 = v(xdut.xarray.xrow10.xsense_sn)
 let ml11 = v(xdut.xarray.xrow11.ml)
-let sn11 = v(xdut.xarray.xrow11.xsense.sn)
+let sn11 = v(xdut.xarray.xrow11.xsense_sn)
 let ml12 = v(xdut.xarray.xrow12.ml)
-let sn12 = v(xdut.xarray.xrow12.xsense.sn)
+let sn12 = v(xdut.xarray.xrow12.xsense_sn)
 let ml13 = v(xdut.xarray.xrow13.ml)
-let sn13 = v(xdut.xarray.xrow13.xsense.sn)
+let sn13 = v(xdut.xarray.xrow13.xsense_sn)
 let ml14 = v(xdut.xarray.xrow14.ml)
-let sn14 = v(xdut.xarray.xrow14.xsense.sn)
+let sn14 = v(xdut.xarray.xrow14.xsense_sn)
 let ml15 = v(xdut.xarray.xrow15.ml)
-let sn15 = v(xdut.xarray.xrow15.xsense.sn)
+let sn15 = v(xdut.xarray.xrow15.xsense_sn)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) cut cut_n

@@ -30,6 +30,13 @@ DONE = "@@step done@@"
 
 
 
+def levels(netlist):
+    """The hand-written levels, less the slices that the run's netlist holds
+    as drawn and extracted."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    return [level for level in LEVELS if Path(level).stem not in defined]
+
+
 def probes(core):
     """Vectors of a run, by the names the output checks use, and the
     ngspice expressions that give them."""
@@ -39,9 +46,10 @@ def probes(core):
     outputs_ = ["match"] if core else ["match", "q", "qm"]
     for pin in outputs_:
         named.update({f"{pin}{i}": f"v({pin}{i})" for i in range(16)})
+    # the sense node by its name in the extracted slice
     for r in range(16):
         named[f"ml{r}"] = f"v({inside}xarray.xrow{r}.ml)"
-        named[f"sn{r}"] = f"v({inside}xarray.xrow{r}.xsense.sn)"
+        named[f"sn{r}"] = f"v({inside}xarray.xrow{r}.xsense_sn)"
     return named
 
 
@@ -80,7 +88,7 @@ class Session:
         lines = ["* globalsearch macro session",
                  f".include {os.environ['SIGNOFF_HEADER']}",
                  f".include {os.environ['SIGNOFF_NETLIST']}"]
-        lines += [f".include {ROOT / level}" for level in LEVELS]
+        lines += [f".include {ROOT / level}" for level in levels(os.environ["SIGNOFF_NETLIST"])]
         lines += [".include stimulus.inc",
                   ".param " + " ".join(f"{select}=0" for _, select in selects),
                   ".param trim_b2=1 trim_b1=0 trim_b0=0",

@@ -239,6 +239,12 @@ def trip_point(run_dir, header, cells, vdd, temp):
     from a deck of that cell alone with the run's models."""
     models = [line for line in header.splitlines()
               if not re.match(r"\s*\.(param|temp|include\s+cells)", line, re.I)]
+    # With the slices drawn, the run's cells hold match_sense only inside the
+    # flat extraction. Its trip point is a DC figure, so the schematic serves.
+    if not re.search(r"^\.subckt\s+match_sense\s", Path(cells).read_text(), re.M | re.I):
+        cells = Path(__file__).resolve().parent.parent / "build" / "xschem" / "match_sense.spice"
+        if not cells.is_file():
+            raise ValueError(f"no match_sense netlist: {cells} is not built")
     deck = Path(run_dir) / "trip.sp"
     deck.write_text(TRIP_DECK.format(header="\n".join(models), cells=cells, vdd=vdd, temp=temp, half=vdd / 2))
     output = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True).stdout

@@ -21,31 +21,33 @@ XMhold BIT0 HOLD 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 
 .control
 set num_threads=1
+* sense nodes by their names in the extracted slice (xsense_sn), which sits
+* below the levels of this deck, where signoff does not rename probes
 save v(clk) v(xdut.cut) v(xdut.cut_n)
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-+ v(xdut.xarray.xrow0.ml) v(xdut.xarray.xrow0.xsense.sn)
-+ v(xdut.xarray.xrow1.ml) v(xdut.xarray.xrow1.xsense.sn)
-+ v(xdut.xarray.xrow2.ml) v(xdut.xarray.xrow2.xsense.sn)
-+ v(xdut.xarray.xrow3.ml) v(xdut.xarray.xrow3.xsense.sn)
-+ v(xdut.xarray.xrow4.ml) v(xdut.xarray.xrow4.xsense.sn)
-+ v(xdut.xarray.xrow5.ml) v(xdut.xarray.xrow5.xsense.sn)
-+ v(xdut.xarray.xrow6.ml) v(xdut.xarray.xrow6.xsense.sn)
-+ v(xdut.xarray.xrow7.ml) v(xdut.xarray.xrow7.xsense.sn)
-+ v(xdut.xarray.xrow8.ml) v(xdut.xarray.xrow8.xsense.sn)
-+ v(xdut.xarray.xrow9.ml) v(xdut.xarray.xrow9.xsense.sn)
-+ v(xdut.xarray.xrow10.ml) v(xdut.xarray.xrow10.xsense.sn)
-+ v(xdut.xarray.xrow11.ml) v(xdut.xarray.xrow11.xsense.sn)
-+ v(xdut.xarray.xrow12.ml) v(xdut.xarray.xrow12.xsense.sn)
-+ v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense.sn)
-+ v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense.sn)
-+ v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense.sn)
-+ v(xdut.xarray.xrow0.xcell0.sb1) v(bit0)
++ v(xdut.xarray.xrow0.ml) v(xdut.xarray.xrow0.xsense_sn)
++ v(xdut.xarray.xrow1.ml) v(xdut.xarray.xrow1.xsense_sn)
++ v(xdut.xarray.xrow2.ml) v(xdut.xarray.xrow2.xsense_sn)
++ v(xdut.xarray.xrow3.ml) v(xdut.xarray.xrow3.xsense_sn)
++ v(xdut.xarray.xrow4.ml) v(xdut.xarray.xrow4.xsense_sn)
++ v(xdut.xarray.xrow5.ml) v(xdut.xarray.xrow5.xsense_sn)
++ v(xdut.xarray.xrow6.ml) v(xdut.xarray.xrow6.xsense_sn)
++ v(xdut.xarray.xrow7.ml) v(xdut.xarray.xrow7.xsense_sn)
++ v(xdut.xarray.xrow8.ml) v(xdut.xarray.xrow8.xsense_sn)
++ v(xdut.xarray.xrow9.ml) v(xdut.xarray.xrow9.xsense_sn)
++ v(xdut.xarray.xrow10.ml) v(xdut.xarray.xrow10.xsense_sn)
++ v(xdut.xarray.xrow11.ml) v(xdut.xarray.xrow11.xsense_sn)
++ v(xdut.xarray.xrow12.ml) v(xdut.xarray.xrow12.xsense_sn)
++ v(xdut.xarray.xrow13.ml) v(xdut.xarray.xrow13.xsense_sn)
++ v(xdut.xarray.xrow14.ml) v(xdut.xarray.xrow14.xsense_sn)
++ v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense_sn)
++ v(xdut.xarray.xrow0.xcell0_sb1) v(bit0)
 tran 50p $&tstop 0 5n uic
 
 * stored 1 at the end of the holds, and its bit line on average over them
-meas tran sb1_held find v(xdut.xarray.xrow0.xcell0.sb1) at=$&held_stop
-meas tran sb1_written find v(xdut.xarray.xrow0.xcell0.sb1) at=$&held_start
+meas tran sb1_held find v(xdut.xarray.xrow0.xcell0_sb1) at=$&held_stop
+meas tran sb1_written find v(xdut.xarray.xrow0.xcell0_sb1) at=$&held_start
 meas tran bit0_held avg v(bit0) from=$&held_start to=$&held_stop
 echo "sb1_written_v = $&sb1_written"
 echo "sb1_held_v = $&sb1_held"
@@ -54,37 +56,37 @@ echo "bit0_held_v = $&bit0_held"
 let cut = v(xdut.cut)
 let cut_n = v(xdut.cut_n)
 let ml0 = v(xdut.xarray.xrow0.ml)
-let sn0 = v(xdut.xarray.xrow0.xsense.sn)
+let sn0 = v(xdut.xarray.xrow0.xsense_sn)
 let ml1 = v(xdut.xarray.xrow1.ml)
-let sn1 = v(xdut.xarray.xrow1.xsense.sn)
+let sn1 = v(xdut.xarray.xrow1.xsense_sn)
 let ml2 = v(xdut.xarray.xrow2.ml)
-let sn2 = v(xdut.xarray.xrow2.xsense.sn)
+let sn2 = v(xdut.xarray.xrow2.xsense_sn)
 let ml3 = v(xdut.xarray.xrow3.ml)
-let sn3 = v(xdut.xarray.xrow3.xsense.sn)
+let sn3 = v(xdut.xarray.xrow3.xsense_sn)
 let ml4 = v(xdut.xarray.xrow4.ml)
-let sn4 = v(xdut.xarray.xrow4.xsense.sn)
+let sn4 = v(xdut.xarray.xrow4.xsense_sn)
 let ml5 = v(xdut.xarray.xrow5.ml)
-let sn5 = v(xdut.xarray.xrow5.xsense.sn)
+let sn5 = v(xdut.xarray.xrow5.xsense_sn)
 let ml6 = v(xdut.xarray.xrow6.ml)
-let sn6 = v(xdut.xarray.xrow6.xsense.sn)
+let sn6 = v(xdut.xarray.xrow6.xsense_sn)
 let ml7 = v(xdut.xarray.xrow7.ml)
-let sn7 = v(xdut.xarray.xrow7.xsense.sn)
+let sn7 = v(xdut.xarray.xrow7.xsense_sn)
 let ml8 = v(xdut.xarray.xrow8.ml)
-let sn8 = v(xdut.xarray.xrow8.xsense.sn)
+let sn8 = v(xdut.xarray.xrow8.xsense_sn)
 let ml9 = v(xdut.xarray.xrow9.ml)
-let sn9 = v(xdut.xarray.xrow9.xsense.sn)
+let sn9 = v(xdut.xarray.xrow9.xsense_sn)
 let ml10 = v(xdut.xarray.xrow10.ml)
-let sn10 = v(xdut.xarray.xrow10.xsense.sn)
+let sn10 = v(xdut.xarray.xrow10.xsense_sn)
 let ml11 = v(xdut.xarray.xrow11.ml)
-let sn11 = v(xdut.xarray.xrow11.xsense.sn)
+let sn11 = v(xdut.xarray.xrow11.xsense_sn)
 let ml12 = v(xdut.xarray.xrow12.ml)
-let sn12 = v(xdut.xarray.xrow12.xsense.sn)
+let sn12 = v(xdut.xarray.xrow12.xsense_sn)
 let ml13 = v(xdut.xarray.xrow13.ml)
-let sn13 = v(xdut.xarray.xrow13.xsense.sn)
+let sn13 = v(xdut.xarray.xrow13.xsense_sn)
 let ml14 = v(xdut.xarray.xrow14.ml)
-let sn14 = v(xdut.xarray.xrow14.xsense.sn)
+let sn14 = v(xdut.xarray.xrow14.xsense_sn)
 let ml15 = v(xdut.xarray.xrow15.ml)
-let sn15 = v(xdut.xarray.xrow15.xsense.sn)
+let sn15 = v(xdut.xarray.xrow15.xsense_sn)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) cut cut_n

@@ -17,9 +17,9 @@ Xrow BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 B
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RWL MLPRE_N FIRE VDD VSS replica_row
 
-* match line wire, estimate: 0.2 fF/um over 16 cell pitches; a configuration
-* that simulates a drawn slice sets its estimate to 0, as the extraction holds the wire
-.param mlwire_row=10f mlwire_replica=10f
+* Both slices are drawn, so their extraction holds the match-line wire. A run on
+* the schematic slices (signoff sim --schematic) sets these to the extracted 22 fF.
+.param mlwire_row=0 mlwire_replica=0
 Cmlwire_row Xrow.ML VSS {mlwire_row}
 Cmlwire_replica Xreplica.ML VSS {mlwire_replica}
 

@@ -25,58 +25,40 @@ Xrow15 BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13
 * replica row, beside row 15
 Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
 
-* match line wire, estimate: 0.2 fF/um over 16 cell pitches
-Cmlwire_row0 Xrow0.ML VSS 10f
-Cmlwire_row1 Xrow1.ML VSS 10f
-Cmlwire_row2 Xrow2.ML VSS 10f
-Cmlwire_row3 Xrow3.ML VSS 10f
-Cmlwire_row4 Xrow4.ML VSS 10f
-Cmlwire_row5 Xrow5.ML VSS 10f
-Cmlwire_row6 Xrow6.ML VSS 10f
-Cmlwire_row7 Xrow7.ML VSS 10f
-Cmlwire_row8 Xrow8.ML VSS 10f
-Cmlwire_row9 Xrow9.ML VSS 10f
-Cmlwire_row10 Xrow10.ML VSS 10f
-Cmlwire_row11 Xrow11.ML VSS 10f
-Cmlwire_row12 Xrow12.ML VSS 10f
-Cmlwire_row13 Xrow13.ML VSS 10f
-Cmlwire_row14 Xrow14.ML VSS 10f
-Cmlwire_row15 Xrow15.ML VSS 10f
-Cmlwire_replica Xreplica.ML VSS 10f
-
-* column wire estimate, 17 cell pitches of 3.5 um at 0.2 fF/um
-Cwire_bit0 BIT0 VSS 12f
-Cwire_nbit0 NBIT0 VSS 12f
-Cwire_bit1 BIT1 VSS 12f
-Cwire_nbit1 NBIT1 VSS 12f
-Cwire_bit2 BIT2 VSS 12f
-Cwire_nbit2 NBIT2 VSS 12f
-Cwire_bit3 BIT3 VSS 12f
-Cwire_nbit3 NBIT3 VSS 12f
-Cwire_bit4 BIT4 VSS 12f
-Cwire_nbit4 NBIT4 VSS 12f
-Cwire_bit5 BIT5 VSS 12f
-Cwire_nbit5 NBIT5 VSS 12f
-Cwire_bit6 BIT6 VSS 12f
-Cwire_nbit6 NBIT6 VSS 12f
-Cwire_bit7 BIT7 VSS 12f
-Cwire_nbit7 NBIT7 VSS 12f
-Cwire_bit8 BIT8 VSS 12f
-Cwire_nbit8 NBIT8 VSS 12f
-Cwire_bit9 BIT9 VSS 12f
-Cwire_nbit9 NBIT9 VSS 12f
-Cwire_bit10 BIT10 VSS 12f
-Cwire_nbit10 NBIT10 VSS 12f
-Cwire_bit11 BIT11 VSS 12f
-Cwire_nbit11 NBIT11 VSS 12f
-Cwire_bit12 BIT12 VSS 12f
-Cwire_nbit12 NBIT12 VSS 12f
-Cwire_bit13 BIT13 VSS 12f
-Cwire_nbit13 NBIT13 VSS 12f
-Cwire_bit14 BIT14 VSS 12f
-Cwire_nbit14 NBIT14 VSS 12f
-Cwire_bit15 BIT15 VSS 12f
-Cwire_nbit15 NBIT15 VSS 12f
+* column wire from the drivers to the array edge; the drawn slices hold the
+* run across the array (0.78 fF a line in each of the 16 slices)
+Cwire_bit0 BIT0 VSS 1f
+Cwire_nbit0 NBIT0 VSS 1f
+Cwire_bit1 BIT1 VSS 1f
+Cwire_nbit1 NBIT1 VSS 1f
+Cwire_bit2 BIT2 VSS 1f
+Cwire_nbit2 NBIT2 VSS 1f
+Cwire_bit3 BIT3 VSS 1f
+Cwire_nbit3 NBIT3 VSS 1f
+Cwire_bit4 BIT4 VSS 1f
+Cwire_nbit4 NBIT4 VSS 1f
+Cwire_bit5 BIT5 VSS 1f
+Cwire_nbit5 NBIT5 VSS 1f
+Cwire_bit6 BIT6 VSS 1f
+Cwire_nbit6 NBIT6 VSS 1f
+Cwire_bit7 BIT7 VSS 1f
+Cwire_nbit7 NBIT7 VSS 1f
+Cwire_bit8 BIT8 VSS 1f
+Cwire_nbit8 NBIT8 VSS 1f
+Cwire_bit9 BIT9 VSS 1f
+Cwire_nbit9 NBIT9 VSS 1f
+Cwire_bit10 BIT10 VSS 1f
+Cwire_nbit10 NBIT10 VSS 1f
+Cwire_bit11 BIT11 VSS 1f
+Cwire_nbit11 NBIT11 VSS 1f
+Cwire_bit12 BIT12 VSS 1f
+Cwire_nbit12 NBIT12 VSS 1f
+Cwire_bit13 BIT13 VSS 1f
+Cwire_nbit13 NBIT13 VSS 1f
+Cwire_bit14 BIT14 VSS 1f
+Cwire_nbit14 NBIT14 VSS 1f
+Cwire_bit15 BIT15 VSS 1f
+Cwire_nbit15 NBIT15 VSS 1f
 
 
 
@@ -95,11 +77,13 @@ Cwire_nbit15 NBIT15 VSS 12f
 
 
 
-* RSL carries one cell, so it gets 1/16 of a column's wire
-Cwire_rsl RSL VSS 0.75f
+* RSL carries one cell, so it gets 1/16 of a column's wire: 0.89 fF with the
+* 0.77 fF that the replica slice holds
+Cwire_rsl RSL VSS 0.12f
 
-* CUT and CUT_N run past 17 rows
-Cwire_cut CUT VSS 20f
-Cwire_cut_n CUT_N VSS 20f
+* CUT and CUT_N from the trim delay to the array; the slices hold about 8 fF
+* more of each inside the array
+Cwire_cut CUT VSS 12f
+Cwire_cut_n CUT_N VSS 12f
 
 .ends tcam_array
