@@ -14,7 +14,7 @@ export PLACE_DENSITY = 0.60
 
 # repair at both corners, with some hold margin over the 5% derate in the SDC
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
 # Liberty allows a fanout of 8, and that binds the clock tree as well
@@ -24,6 +24,11 @@ export CTS_BUF_DISTANCE = 100
 # Tracks on the cell grid (0.48 um sites, 3.78 um rows) route in about a third of the time.
 export MAKE_TRACKS = $(BENCH_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(BENCH_DIR)/fastroute.tcl
+
+# Pins go on the top and bottom edges only. On the left and right edges a Metal3 pin can land
+# on the via stacks that join the Metal1 rails to the ring, which the router then fights for
+# many iterations.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # no decap cells in the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
