@@ -21,7 +21,8 @@ export SETUP_SLACK_MARGIN = 0.05
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Tracks on the cell grid (0.48 um sites, 3.78 um rows) route in about a third of the time.
+# Tracks on the cell grid, which the platform's own tracks miss: 0.48 um sites across and
+# 0.42 um (a ninth of a row) up.
 export MAKE_TRACKS = $(BENCH_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(BENCH_DIR)/fastroute.tcl
 
