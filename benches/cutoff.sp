@@ -34,6 +34,8 @@ save v(clk) v(xdut.cut) v(xdut.cut_n)
 + v(xdut.xarray.xrow15.ml) v(xdut.xarray.xrow15.xsense.sn)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9) v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15)
 + v(nbit0) v(nbit1) v(nbit2) v(nbit3) v(nbit4) v(nbit5) v(nbit6) v(nbit7) v(nbit8) v(nbit9) v(nbit10) v(nbit11) v(nbit12) v(nbit13) v(nbit14) v(nbit15)
+* replica and trim for the datasheet plot
+save v(xdut.xarray.xreplica.ml) v(xdut.rsl) v(xdut.fire) v(xdut.done)
 * the step is bounded at 75 ps: with the project's charge tolerance the bound sets the accuracy
 tran 50p $&tstop 0 75p uic
 
@@ -80,5 +82,10 @@ wrdata waves.txt v(clk) cut cut_n
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9) v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15)
 + v(nbit0) v(nbit1) v(nbit2) v(nbit3) v(nbit4) v(nbit5) v(nbit6) v(nbit7) v(nbit8) v(nbit9) v(nbit10) v(nbit11) v(nbit12) v(nbit13) v(nbit14) v(nbit15)
+let replica_ml = v(xdut.xarray.xreplica.ml)
+let rsl = v(xdut.rsl)
+let fire = v(xdut.fire)
+let done = v(xdut.done)
+wrdata replica.txt v(clk) replica_ml rsl fire done
 .endc
 .end

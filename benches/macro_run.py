@@ -170,13 +170,26 @@ def window(session, trim, condition, code):
     return session.run("window", condition, code=code).evaluate()
 
 
-def report(passing, chosen, clipped):
+def report(passing, chosen, clipped, trim=None):
     print("trim map: " + "".join("P" if ok else "." for ok in passing) + " (code 0 first)")
     if chosen is None:
         print("trim search: no passing code")
     elif clipped:
         print("trim search: the passing run touches code 0 or 7")
+    if trim is not None:
+        for code in range(8):
+            for early in (0, 1):
+                print(trim_line(code, early, trim.evaluate(
+                    lambda op, code=code, early=early: op["code"] == code and op["early"] == early)))
     print(f"code = {chosen if chosen is not None else float('nan')}")
+
+
+def trim_line(code, early, result):
+    """One code of the trim run as plain text, not as a figure, for the datasheet."""
+    margin = "none" if result["margin_ps"] is None else f"{result['margin_ps']:.1f} ps"
+    level = "none" if result["match_ml_v"] is None else f"{result['match_ml_v']:.4f} V"
+    return (f"trim code {code} early {early}: {result['errors']} wrong outputs in {result['searches']} searches, "
+            f"margin {margin}, full-match line {level}")
 
 
 def figure(name, value):

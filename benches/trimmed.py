@@ -18,7 +18,7 @@ def main():
     core = m.Session(run_dir, [("trim", stimulus.trim_sweep()), ("window", stimulus.window_fills(code=None))])
     try:
         passing, chosen, clipped, trim = m.trim_search(core)
-        m.report(passing, chosen, clipped)
+        m.report(passing, chosen, clipped, trim)
         if chosen is not None:
             window = m.window(core, trim, condition, chosen)
     finally:
