@@ -133,7 +133,7 @@ class Session:
         vdd = condition["vdd"]
         program = self.programs[name]
         named = probes(self.core)
-        self.command("destroy all\nsave " + " ".join(named.values()) + f"\ntran 50p {program.stop_ns():.3f}n 0 75p uic")
+        self.command("destroy all\nsave " + " ".join(named.values()) + f"\ntran 50p {program.stop_ns():.3f}n 0 100p uic")
         table = self.run_dir / f"waves_{name}.txt"
         lets = [f"let w_{name_} = {expression}" for name_, expression in named.items()]
         self.command("\n".join(lets + ["set wr_singlescale", "set wr_vecnames",

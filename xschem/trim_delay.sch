@@ -37,7 +37,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 110 0 0 {name=l5 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l6 sig_type=std_logic lab=RAMP}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=ARMD}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {W 2u: switch only, the starve device sets the current} 90 100 0 0 0.15 0.15 {}
 T {the ramp also resets when LE rises, without waiting for FIRE to fall, so DONE} -60 200 0 0 0.15 0.15 {}
@@ -492,3 +492,141 @@ C {devices/lab_pin.sym} 3520 520 0 1 {name=l134 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3520 580 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 550 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {W 1u: OUT falls only in the reset} 3590 540 0 0 0.15 0.15 {}
+T {stale FIRE lockout} 4240 -90 0 0 0.3 0.3 {}
+T {The ramp discharges only once FIRE has been low in this cycle. At ss_cold the replica's FIRE can still} 4240 -60 0 0 0.15 0.15 {}
+T {be high from the last search at the next edge, which would cut off the new search at once.} 4240 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 0 0 0 {name=MPFB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l501 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=l502 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=l503 sig_type=std_logic lab=FIRE_B}
+C {devices/lab_pin.sym} 4320 0 0 1 {name=l504 sig_type=std_logic lab=VDD}
+T {minimum size} 4390 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 110 0 0 {name=MNFB
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 110 0 0 {name=l505 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 4320 80 0 1 {name=l506 sig_type=std_logic lab=FIRE_B}
+C {devices/lab_pin.sym} 4320 140 0 1 {name=l507 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4320 110 0 1 {name=l508 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 220 0 0 {name=MPAR1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 220 0 0 {name=l509 sig_type=std_logic lab=LE}
+C {devices/lab_pin.sym} 4320 190 0 1 {name=l510 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4320 250 0 1 {name=l511 sig_type=std_logic lab=ARMP}
+C {devices/lab_pin.sym} 4320 220 0 1 {name=l512 sig_type=std_logic lab=VDD}
+T {ARM is reset while LE is high and set when FIRE is low after that} 4390 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 330 0 0 {name=MPAR2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 330 0 0 {name=l513 sig_type=std_logic lab=ARM_B}
+C {devices/lab_pin.sym} 4320 300 0 1 {name=l514 sig_type=std_logic lab=ARMP}
+C {devices/lab_pin.sym} 4320 360 0 1 {name=l515 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 4320 330 0 1 {name=l516 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 440 0 0 {name=MNAR1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 440 0 0 {name=l517 sig_type=std_logic lab=LE}
+C {devices/lab_pin.sym} 4320 410 0 1 {name=l518 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 4320 470 0 1 {name=l519 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4320 440 0 1 {name=l520 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 550 0 0 {name=MNAR2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 550 0 0 {name=l521 sig_type=std_logic lab=ARM_B}
+C {devices/lab_pin.sym} 4320 520 0 1 {name=l522 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 4320 580 0 1 {name=l523 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4320 550 0 1 {name=l524 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 220 0 0 {name=MPAB1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4980 220 0 0 {name=l525 sig_type=std_logic lab=FIRE_B}
+C {devices/lab_pin.sym} 5020 190 0 1 {name=l526 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5020 250 0 1 {name=l527 sig_type=std_logic lab=ARMBP}
+C {devices/lab_pin.sym} 5020 220 0 1 {name=l528 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 330 0 0 {name=MPAB2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4980 330 0 0 {name=l529 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 5020 300 0 1 {name=l530 sig_type=std_logic lab=ARMBP}
+C {devices/lab_pin.sym} 5020 360 0 1 {name=l531 sig_type=std_logic lab=ARM_B}
+C {devices/lab_pin.sym} 5020 330 0 1 {name=l532 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 440 0 0 {name=MNAB1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4980 440 0 0 {name=l533 sig_type=std_logic lab=FIRE_B}
+C {devices/lab_pin.sym} 5020 410 0 1 {name=l534 sig_type=std_logic lab=ARM_B}
+C {devices/lab_pin.sym} 5020 470 0 1 {name=l535 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5020 440 0 1 {name=l536 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 550 0 0 {name=MNAB2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4980 550 0 0 {name=l537 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 5020 520 0 1 {name=l538 sig_type=std_logic lab=ARM_B}
+C {devices/lab_pin.sym} 5020 580 0 1 {name=l539 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5020 550 0 1 {name=l540 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 700 0 0 {name=MARM
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4280 700 0 0 {name=l541 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 4320 670 0 1 {name=l542 sig_type=std_logic lab=ARMD}
+C {devices/lab_pin.sym} 4320 730 0 1 {name=l543 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 4320 700 0 1 {name=l544 sig_type=std_logic lab=VSS}
+T {W 6u: in series with the switch; at 2u it took 13% of the ramp current} 4390 690 0 0 0.15 0.15 {}
