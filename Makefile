@@ -60,3 +60,31 @@ test: unit signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# model records, too long for CI; each runs the model bench through signoff sim
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+MODEL_RUNS := $(BUILD)/model
+RETENTION_CORNERS := ff_hot
+RETENTION_AT := temp=0,27,85 vdd=1.08,1.2,1.32
+
+.PHONY: model-parameters model-margin model-retention model-energy
+
+model-parameters: netlists
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/globalsearch.toml model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+	$(PYTHON) model/parameters.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner)/parameters.json)
+
+model-margin: model/parameters.json
+	@mkdir -p $(MODEL_RUNS)
+	$(PYTHON) model/records.py margin | tee $(MODEL_RUNS)/margin.txt
+
+model-energy: model/parameters.json
+	@mkdir -p $(MODEL_RUNS)
+	$(PYTHON) model/records.py energy | tee $(MODEL_RUNS)/energy.txt
+
+model-retention: netlists
+	@for corner in $(RETENTION_CORNERS); do for at in $(RETENTION_AT); do \
+	  signoff sim signoff/globalsearch.toml model --corner $$corner --at $$at --out $(MODEL_RUNS)/retention/$$corner-$$at || exit 1; \
+	done; done
+	$(PYTHON) model/records.py retention $$(find $(MODEL_RUNS)/retention -name parameters.json | sort) | tee $(MODEL_RUNS)/retention.txt
