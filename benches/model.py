@@ -138,6 +138,7 @@ def main():
     print("trim map: " + search.map_text(search.trim_map(parameters)) + " (code 0 first, model)")
     figure("kt_over_c_mv", search.kt_over_c_v(parameters) * 1e3)
     figure("retention_us", search.retention(parameters) * 1e6)
+    figure("keeper_spread_pj", search.keeper_energy(parameters, [0, 1] + [8] * 14, code) * 1e12)
     figure("block_delay_ns", measured["path_delay_s"] * 1e9)
     figure("delay_ns", model_delay * 1e9)
 

@@ -154,11 +154,11 @@ def window_top(p):
     return p.clock_to_line_s + p.droop_s
 
 
-def code_passes(p, code, guard_s=0.0):
+def code_passes(p, code):
     """A code passes when it searches right with and without EARLY: with EARLY
     the cut-off still follows the single-trit crossing, without it the
     full-match lines are still up when the cut-off closes."""
-    early_margin = margin(p, code, early=True) - guard_s
+    early_margin = margin(p, code, early=True)
     late_cut = replica_fire(p) + trim_delay(p, code) + p.cut_s
     return early_margin > 0 and late_cut < window_top(p)
 
@@ -206,18 +206,29 @@ def row_fall(p, trits):
     return match_line_fall(p.match_line_f, p.vdd, p.trip_v, trits * p.compare_a)
 
 
+def row_current(p, trits):
+    """Settled current of a fallen row mismatching in n trits: its 16 - n
+    matching cells draw from held lines and its n mismatching cells sink into
+    pulled lines, in series through the match line."""
+    if not 0 <= trits <= 16:
+        raise ValueError(f"{trits} mismatching trits")
+    if trits in (0, 16):
+        return 0.0
+    held = (16 - trits) * p.held_cell_a
+    pulled = trits * p.compare_a
+    return held * pulled / (held + pulled)
+
+
 def keeper_energy(p, mismatches, code=DEFAULT_CODE):
-    """Energy the keepers feed the mismatching rows up to DONE. Each matching
-    cell of a fallen row draws the sneak current from its held line, from
-    the row's fall to the trip point until DONE; mismatches holds each row's
-    count of mismatching trits."""
+    """Energy the keepers feed the mismatching rows from each row's fall to the
+    trip point until DONE; mismatches holds each row's count of mismatching
+    trits."""
     done = replica_fire(p) + trim_delay(p, code)
     energy = 0.0
     for trits in mismatches:
-        if not 0 <= trits <= 16:
-            raise ValueError(f"{trits} mismatching trits")
-        if trits == 0:
+        current = row_current(p, trits)
+        if current == 0.0:
             continue
         fallen = p.clock_to_line_s + row_fall(p, trits)
-        energy += (16 - trits) * p.held_cell_a * max(done - fallen, 0.0) * p.vdd
+        energy += current * max(done - fallen, 0.0) * p.vdd
     return energy

@@ -107,10 +107,13 @@ class Storage(unittest.TestCase):
 class Energy(unittest.TestCase):
     def test_known_energy(self):
         p = example()
-        # one row, one trit: 15 cells x 35 uA x (DONE at 1700 - fallen at 900 ps) x 1.2 V
-        expected = 15 * 35e-6 * (1700 - 900) * PS * 1.2
+        # one row, one trit: 525 uA held in series with 30 uA pulled, from the
+        # fall at 900 ps to DONE at 1700 ps, at 1.2 V
+        expected = 1 / (1 / 525e-6 + 1 / 30e-6) * (1700 - 900) * PS * 1.2
         self.assertAlmostEqual(search.keeper_energy(p, [1]) / expected, 1.0, places=6)
         self.assertEqual(search.keeper_energy(p, [0, 16]), 0.0)
+        # eight trits: 280 uA held against 240 uA pulled
+        self.assertAlmostEqual(search.row_current(p, 8) / 1e-6, 280 * 240 / 520, places=6)
         self.assertGreater(search.keeper_energy(p, [1, 2]), search.keeper_energy(p, [1]))
         with self.assertRaises(ValueError):
             search.keeper_energy(p, [17])
