@@ -461,3 +461,56 @@ Match line twice its wire estimate
    the 50 um assumed. On the extracted slice the single-trit fall in the
    row bench at tt is 368 ps against 318 ps on the schematic. The pitch is
    set by one TopMetal1 strip per storage node on the MIM's top plate.
+
+Macro on the drawn slices
+-------------------------
+
+These notes come from running the macro decks on the extracted
+``match_row`` and ``replica_row`` (``signoff sim`` of the cutoff, trimmed,
+trim and model benches, one corner at a time). The match-line wire
+estimates are gone from ``tcam_array``, the column wire estimate is down to
+the 1 fF stub from the drivers to the array edge (each slice holds 0.78 fF
+of every line), and CUT keeps 12 fF for its run outside the array.
+
+Sense-node probes below the deck's levels
+   signoff renames a schematic probe such as ``xrow.xsense.sn`` to the
+   extracted net only where the drawn slice is instantiated in the deck
+   itself. In the macro the slices sit below ``tcam_array``, so the cutoff
+   and retention decks and the trim search probe the extracted names
+   (``xsense_sn``, ``xcell0_sb1``) directly.
+
+Trip point deck without match_sense
+   The run's netlist holds ``match_sense`` only inside the flat
+   extraction, so the DC trip-point deck found no subcircuit. It takes the
+   schematic's netlist of the same cell, which has the same devices.
+
+Step bound and integration method
+   With ``chgtol=1e-13`` the step bound alone sets the accuracy. On the
+   cutoff deck at tt (extracted slices) the margin came out as 695 ps at a
+   150 ps bound, 822 ps at 75 ps and 866 ps at 30 ps (Gear), and 867 ps
+   with ``chgtol=1e-16``, which cost 3.6 times the CPU. Trapezoidal steps
+   at a 100 ps bound give 826 ps with 13% fewer Newton iterations than
+   Gear at 75 ps, and the clock-to-MATCH sum within 2 ps of the converged
+   run. The macro decks use that.
+
+Stale FIRE cut off the next search at ss_cold
+   On the drawn slices the replica's FIRE fell 1.1 ns after its match line
+   was precharged at ss_cold, because the detector's reset runs through the
+   0.15u/1u pull-down. FIRE was still high at the next clock edge, so the
+   trim ramp discharged as soon as LE fell and CUT fell 0.44 ns after the
+   edge: 15 wrong outputs in the cutoff bench and 123 in the trimmed bench
+   at ss_cold. The trim delay now has an arming latch: it is reset while LE
+   is high and set once FIRE is low, and a 6u switch in series with the
+   ramp discharge opens only while it is set. At 2u the switch took 13% of
+   the ramp current (code 000 at 419 ps at tt); at 6u code 000 is 386 ps,
+   the step 46.8 ps and the guard 172 ps at ff_hot (trim bench). The
+   trimmed bench at ss_cold then has no wrong output.
+
+Single-trit crossing after the backstop at ss and 85 C
+   On the drawn slices the column case (15 rows discharging into one
+   line) crosses the trip point 1.75 ns after the line falls at ss_cold
+   and 0 C, against about 1.1 ns on the schematic, because each match
+   line carries 12 fF more wire. At ss, 1.08 V and 85 C it is later than
+   the backstop, so the 15 single-trit rows of that search read as
+   matches (trimmed bench: 84 wrong outputs, 16 wrong trits in reads).
+   Not repaired; it is listed.
