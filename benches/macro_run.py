@@ -28,6 +28,9 @@ PRODUCTION = {"vdd": 1.2, "vwl": 2.5, "temp": 27}
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no such vector|singular matrix", re.I)
 DONE = "@@step done@@"
 
+# step bound, by whether the session drives search_core (trapezoidal) or the whole macro (Gear)
+STEP_BOUND = {True: "100p", False: "75p"}
+
 
 
 def levels(netlist):
@@ -93,7 +96,12 @@ class Session:
                   ".param " + " ".join(f"{select}=0" for _, select in selects),
                   ".param trim_b2=1 trim_b1=0 trim_b0=0",
                   "VDD VDD 0 {vdd}", "VWL VWL 0 {vwl}",
-                  f".include {ROOT / 'benches' / ('core.inc' if self.core else 'macro.inc')}", extra, ".end"]
+                  f".include {ROOT / 'benches' / ('core.inc' if self.core else 'macro.inc')}"]
+        # Trapezoidal steps stopped the whole macro at ff_hot (timestep too small on
+        # CLK), so its sessions keep Gear at a 75 ps bound.
+        if not self.core:
+            lines.append(".option method=gear")
+        lines += [extra, ".end"]
         deck.write_text("\n".join(lines) + "\n")
         self.log = open(self.run_dir / f"session_{deck.stem}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.run_dir, text=True,
@@ -133,7 +141,7 @@ class Session:
         vdd = condition["vdd"]
         program = self.programs[name]
         named = probes(self.core)
-        self.command("destroy all\nsave " + " ".join(named.values()) + f"\ntran 50p {program.stop_ns():.3f}n 0 100p uic")
+        self.command("destroy all\nsave " + " ".join(named.values()) + f"\ntran 50p {program.stop_ns():.3f}n 0 {STEP_BOUND[self.core]} uic")
         table = self.run_dir / f"waves_{name}.txt"
         lets = [f"let w_{name_} = {expression}" for name_, expression in named.items()]
         self.command("\n".join(lets + ["set wr_singlescale", "set wr_vecnames",

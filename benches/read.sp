@@ -10,6 +10,8 @@ VWL VWL 0 {vwl}
 
 .include ../benches/macro.inc
 
+.option method=gear
+
 .control
 set num_threads=1
 save v(clk) v(xdut.vref) v(xdut.sae) v(xdut.xcore.rep) v(xdut.ren)
@@ -27,8 +29,9 @@ save v(clk) v(xdut.vref) v(xdut.sae) v(xdut.xcore.rep) v(xdut.ren)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(qm7) v(qm8) v(qm9) v(qm10) v(qm11)
 + v(qm12) v(qm13) v(qm14) v(qm15)
 * The step bound sets the accuracy, because the charge tolerance is loose. Trapezoidal
-* steps of 100 ps put the cut-off margin within 45 ps of a converged run.
-tran 50p $&tstop 0 100p uic
+* steps stopped the whole macro at ff_hot (timestep too small on CLK), so the whole
+* macro keeps Gear at a 75 ps bound.
+tran 50p $&tstop 0 75p uic
 
 let vref = v(xdut.vref)
 let sae = v(xdut.sae)

@@ -26,6 +26,8 @@ XDUT CLK SRCH WRITE READ A3 A2 A1 A0
 
 .include ../benches/macro_loads.inc
 
+.option method=gear
+
 .control
 set num_threads=1
 save v(clk) v(xdut.xcore.cut) v(xdut.xcore.cut_n) i(VWL)
@@ -51,8 +53,9 @@ save v(clk) v(xdut.xcore.cut) v(xdut.xcore.cut_n) i(VWL)
 + @n.xdut.xcore.xcolumn12.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn12.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn13.xmkeep_nbit.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xcolumn14.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn14.xmkeep_nbit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmkeep_bit.nsg13_lv_pmos[ids] @n.xdut.xcore.xcolumn15.xmkeep_nbit.nsg13_lv_pmos[ids]
 * The step bound sets the accuracy, because the charge tolerance is loose. Trapezoidal
-* steps of 100 ps put the cut-off margin within 45 ps of a converged run.
-tran 50p $&tstop 0 100p uic
+* steps stopped the whole macro at ff_hot (timestep too small on CLK), so the whole
+* macro keeps Gear at a 75 ps bound.
+tran 50p $&tstop 0 75p uic
 
 * energy per search over the 16 pattern keys, by block group and from the wordline rail
 meas tran charge_array integ i(VDD_array) from=$&energy_start to=$&energy_stop

@@ -32,7 +32,12 @@ MAX_PNG_BYTES = 100_000
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TRIM_LINE = re.compile(r"^trim code (\d) early ([01]): (\d+) wrong outputs in (\d+) searches, "
                        r"margin (none|-?[\d.]+ ps), full-match line (none|-?[\d.]+ V)$")
-VIEWS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
+VIEWS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model",
+         "configured": "RTL"}
+# Benches that simulate the whole core: their slices are the drawn, extracted ones and signoff
+# calls such a mixed netlist a schematic.
+DRAWN_SLICE_BENCHES = {"search", "read", "cutoff", "trimmed", "margin", "retention"}
+LOGIC_VIEWS = {"logic": "RTL", "flow": "routed"}
 
 
 class Missing(Exception):
@@ -206,6 +211,10 @@ def table_rows(run, name, rows, corners, table, values, items, notes, pending):
             view = " and ".join(views)
             if bench == "model":
                 view = "model"
+            elif bench in LOGIC_VIEWS:
+                view = LOGIC_VIEWS[bench]
+            elif bench in DRAWN_SLICE_BENCHES and view == "schematic":
+                view = "extracted slices"
             status = entry["Status"]
         else:
             logged = worst_logged(run, row, corners)
@@ -213,7 +222,8 @@ def table_rows(run, name, rows, corners, table, values, items, notes, pending):
                 figure, where, view = "none", "", ""
             else:
                 figure = f"{logged[0]:.4g} {unit} (bench log, not judged)".replace("  ", " ")
-                where, view = logged[1], "schematic"
+                where = logged[1]
+                view = "extracted slices" if bench in DRAWN_SLICE_BENCHES else "schematic"
             status = entry["Status"] or "not measured"
         if any(fnmatch.fnmatch(f"{name}:spec:{row['name']}", pattern) for pattern, _ in pending):
             status += ", listed"
@@ -349,7 +359,7 @@ def plot_cutoff(out, run, run_name):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=7, loc="center right")
-    figure.suptitle(f"Cut-off at the default code, tt, schematic ({run_name})", fontsize=9)
+    figure.suptitle(f"Cut-off at the default code, tt, extracted slices ({run_name})", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "datasheet_cutoff.png")
 
@@ -432,7 +442,7 @@ def plot_trim(out, run, run_name, corners):
     right.set_xlim(-0.5, 9.5)
     right.set_xlabel("trim code (green: passes)")
     right.set_title("trim map", fontsize=9)
-    figure.suptitle(f"Trim search at 1.20 V, 27 C, window fills, schematic ({run_name})", fontsize=9)
+    figure.suptitle(f"Trim search at 1.20 V, 27 C, window fills, extracted slices ({run_name})", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "datasheet_trim.png")
 
@@ -503,7 +513,7 @@ def plot_delay_energy(out, run, run_name, rows, corners):
     right.set_ylabel("pJ per search")
     right.set_title("energy by block group (search bench)", fontsize=9)
     right.legend(fontsize=6, loc="upper right")
-    figure.suptitle(f"Search delay and energy, schematic ({run_name})", fontsize=9)
+    figure.suptitle(f"Search delay and energy, extracted slices ({run_name})", fontsize=9)
     figure.tight_layout()
     return save(figure, out / "datasheet_delay_energy.png")
 

@@ -29,9 +29,9 @@ once a replica row, written like a real row and holding the slowest
 single-trit mismatch, has fallen and a trimmed delay has passed. The evaluate
 phase ends at that moment, which also stops the keeper current.
 
-Every macro figure here comes from the schematic with estimated wire loads.
-The match-line slice and the replica slice are drawn and extracted, but the
-macro benches still simulate their schematics (see `Layout`_).
+Every macro figure here comes from decks that simulate the drawn match-line
+and replica slices as extracted (capacitance only) and every other block as
+its schematic with estimated wire loads (see `Layout`_).
 
 Pins
 ----
@@ -287,9 +287,9 @@ side by side by one Magic script, in the same orientation and with the same
 match-line route, so the replica tracks the row. Each slice is 122.2 um by
 4.9 um. Each has a sign-off configuration of its own, with DRC, LVS, a
 capacitance-only extraction and a row of the row bench on the extracted slice.
-The drawn match line carries about twice the wire capacitance that the macro
-benches still assume (design notes, "Match line twice its wire estimate"), so
-the macro's figures will move once the benches take the extracted slices.
+Every deck that instantiates a match row or the replica row simulates these
+extractions. The drawn match line carries 22.1 fF of wire, about twice the
+early estimate (design notes, "Match line twice its wire estimate").
 
 .. figure:: slices.png
    :alt: The match_row and replica_row slices

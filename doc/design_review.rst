@@ -352,3 +352,15 @@ project, with its first lines saying that it is a deliberate test bug.
      - The via from DETECT to the second sense inverter left out of the
        slice script.
      - LVS of ``match_row`` (77 nets against 76).
+   * - ``tests/faults/lowest_code.patch``
+     - The trim search takes the lowest code of the longest passing run
+       instead of its middle.
+     - ``logic_bench``: 26 failures (sign-off run of commit c9cb8ac).
+   * - ``tests/faults/missing_storage_caps.patch``
+     - Both storage capacitors left out of ``tcam_cell``. In a run of the
+       model bench on a patched copy the replica never fired and the bench
+       stopped, which is no catch.
+     - Not caught, and listed in ``signoff/pending``: under the patch the
+       retention run simulated the slice from its patched schematic and
+       stopped on a probe that exists only in the extracted slice
+       (sign-off run of commit c9cb8ac).

@@ -14,9 +14,12 @@ slowest single-trit mismatch, has fallen. The evaluate phase ends at that
 moment (DONE), so the keepers stop feeding the mismatching rows.
 
 This is the second whole circuit: every block is on the kit's transistors.
-The match-line slice and the replica slice are drawn in Magic and pass DRC and
-LVS, but the macro benches still simulate the schematic slices, so every macro
-figure below is from the schematic with estimated wire loads.
+The match-line slice and the replica slice are drawn in Magic, pass DRC and
+LVS, and every macro deck simulates their capacitance-only extraction, with
+the other blocks as schematics with estimated wire loads. A Python model
+follows the search from the clock edge to MATCH, and the trim search
+self-test is written in SystemVerilog and taken through the kit's OpenROAD
+flow. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -153,8 +156,10 @@ from a registry. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
 Tools: ngspice 45 with the kit's OSDI models, xschem, Magic (the slices),
-GNU make and Python 3 with NumPy. `signoff` runs KLayout and netgen for DRC
-and LVS.
+Icarus Verilog (the logic bench), OpenROAD, a Yosys with `read_slang` and
+OpenROAD-flow-scripts under `$FLOW_HOME` (the flow bench), GNU make and
+Python 3.11 with NumPy. `signoff` runs KLayout and netgen for DRC and LVS.
+`doc/datasheet.py`, which is not part of the tests, also needs matplotlib.
 
 ## Pins
 
@@ -178,14 +183,15 @@ and LVS.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | `match_row`, `replica_row`, `tcam_array`, `search_core` and `globalsearch` |
-| `benches/` | ngspice decks, the stimulus generator and the command benches |
-| `model/` | the stored-state and match tables, read encoding and the trim rule |
+| `benches/` | ngspice decks, the stimulus generator and the command benches; `benches/logic/` the Icarus bench and the macro's behavioural model, `benches/flow/` the OpenROAD flow script |
+| `model/` | the stored-state and match tables, the trim rule, and the model of the search (delay, margin, retention, keeper energy) with its fitted parameters |
+| `rtl/` | the trim search self-test (`trim_search.sv`) |
 | `tests/cases/` | the written pattern, its keys and the window fills |
 | `tests/unit/` | tests of the model and the measurement code |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `layout/` | the Magic script of the two slices and the script of their picture |
 | `signoff/` | configurations of the macro and of each drawn slice, locked limits and `pending` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet and its generator, design review table, design notes and model records |
 
 ## Device counts and CPU time
 
