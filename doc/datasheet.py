@@ -215,7 +215,8 @@ def table_rows(run, name, rows, corners, table, values, items, notes, pending):
                 view = LOGIC_VIEWS[bench]
             elif bench in DRAWN_SLICE_BENCHES and view == "schematic":
                 view = "extracted slices"
-            status = entry["Status"]
+            # signoff calls every netlist that is not wholly drawn a schematic
+            status = entry["Status"].replace(" on the schematic", "")
         else:
             logged = worst_logged(run, row, corners)
             if logged is None:

@@ -238,7 +238,11 @@ and the chosen code is again 100.
 In the sign-off the trim benches run this rule in ngspice, once per process
 corner and once per mismatch sample, and then run the corner's own supply and
 temperature at the chosen code in the same session, so the sample keeps its
-mismatch. The trim search self-test in logic is not built yet.
+mismatch. On chip the same rule is run by the trim search self-test
+(``rtl/trim_search.sv``). It writes both window fills, searches them at every
+code with and without EARLY, and drives TRIM with the chosen code. It raises a
+fail flag when no code passes and a clipped flag when the passing run touches
+000 or 111.
 
 .. figure:: datasheet_trim.png
    :alt: Cut-off margin against trim code, and the trim map, at each corner

@@ -491,7 +491,11 @@ Step bound and integration method
    with ``chgtol=1e-16``, which cost 3.6 times the CPU. Trapezoidal steps
    at a 100 ps bound give 826 ps with 13% fewer Newton iterations than
    Gear at 75 ps, and the clock-to-MATCH sum within 2 ps of the converged
-   run. The macro decks use that.
+   run. The search_core decks use that. In the sign-off run of commit
+   c9cb8ac the whole macro stopped at ff_hot with "timestep too small" on
+   CLK 174 ns into the trimmed bench's pattern, so the whole-macro sessions
+   (search, read and the trimmed bench's pattern) keep Gear at 75 ps; the
+   trimmed bench then passes at ff_hot.
 
 Stale FIRE cut off the next search at ss_cold
    On the drawn slices the replica's FIRE fell 1.1 ns after its match line
@@ -506,11 +510,14 @@ Stale FIRE cut off the next search at ss_cold
    the step 46.8 ps and the guard 172 ps at ff_hot (trim bench). The
    trimmed bench at ss_cold then has no wrong output.
 
-Single-trit crossing after the backstop at ss and 85 C
+Cycle overrun at ss and 85 C on the drawn slices
    On the drawn slices the column case (15 rows discharging into one
    line) crosses the trip point 1.75 ns after the line falls at ss_cold
    and 0 C, against about 1.1 ns on the schematic, because each match
-   line carries 12 fF more wire. At ss, 1.08 V and 85 C it is later than
-   the backstop, so the 15 single-trit rows of that search read as
-   matches (trimmed bench: 84 wrong outputs, 16 wrong trits in reads).
-   Not repaired; it is listed.
+   line carries 12 fF more wire. At ss, 1.08 V and 85 C the trimmed bench
+   reads the 15 single-trit rows of the column search as matches (84 wrong
+   outputs in all, and 16 wrong trits in reads).
+   The trace at 85 C (cutoff deck at the default code) shows the first
+   search's DONE 4.3 ns after the edge and SE falling 0.3 ns later, so the
+   precharge starts only 0.1 ns after the next edge and that search begins
+   before its lines are precharged. Not repaired; it is listed.

@@ -65,62 +65,74 @@ amplifiers (SAE).
 
 ## Results
 
-Schematic, from the sign-off rehearsal (`signoff run` on each configuration,
-commit c1a2488), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
-`signoff sim signoff/globalsearch.toml BENCH --corner CORNER` repeats a bench.
+From `.ci/run` in a fresh clone of commit b6ba38a (with `../shared` beside it
+and an empty HOME), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
+"Extracted slices" means that the match rows and the replica row are the
+capacitance-only extraction of the drawn slices and every other block is its
+schematic with estimated wire loads. `signoff sim signoff/globalsearch.toml
+BENCH --corner CORNER` repeats a bench. The datasheet (`doc/datasheet.rst`)
+gives the same rows from the same run.
 
 | Row | Limit | Figure | Bench | View | Status |
 |---|---|---|---|---|---|
-| search_default | 0 wrong outputs | 0 of 288 | search, tt | schematic | met |
-| margin_default | at least 150 ps | 723 ps | cutoff, tt | schematic | met |
-| match_level_default (own row) | at least 0.8 V | 1.18 V | cutoff, tt | schematic | met |
-| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | schematic | met |
-| search_trimmed | 0 wrong outputs | 0 at every corner | trimmed | schematic | met |
-| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | schematic | met |
-| margin_trimmed | at least 150 ps | 563 ps (ff_hot) to 1138 ps (ss_cold) | trimmed | schematic | met |
-| match_level_trimmed | at least 0.8 V | 1.03 V lowest (ss_cold) | trimmed | schematic | met |
-| margin_mismatch | at least 150 ps | 486 ps lowest of 20 samples | margin | schematic | met |
-| match_level_mismatch | at least 0.8 V | 1.17 V lowest of 20 samples | margin | schematic | met |
-| retention (1 us, ff_hot) | at least 0 ps | 852 ps | retention, ff_hot | schematic | met |
-| retention_stretch (5 us, ff_hot) | at least 0 ps | 844 ps | retention, ff_hot | schematic | met |
-| energy | at most 3.5 pJ | 8.04 pJ | search, tt | schematic | missed |
-| search_delay (ss_cold, drawn slice) | at most 3.0 ns | not judged on the slice; 3.93 ns (0 C) and 4.80 ns (85 C) on the schematic | trimmed | schematic | pending |
+| search_default | 0 wrong outputs | 0 | search, tt | extracted slices | met |
+| margin_default | at least 150 ps | 829 ps | cutoff, tt | extracted slices | met |
+| match_level_default (own row) | at least 0.8 V | 1.13 V | cutoff, tt | extracted slices | met |
+| window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | extracted slices | met |
+| search_trimmed | 0 wrong outputs | 0 at every corner | trimmed | extracted slices | met |
+| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | extracted slices | met |
+| margin_trimmed | at least 150 ps | 664 ps (ff_hot) to 1437 ps (ss_cold) | trimmed | extracted slices | met |
+| match_level_trimmed | at least 0.8 V | 0.89 V lowest (ss_cold) | trimmed | extracted slices | met |
+| margin_mismatch | at least 150 ps | 583 ps lowest of 20 samples | margin | extracted slices | met |
+| match_level_mismatch | at least 0.8 V | 1.13 V lowest of 20 samples | margin | extracted slices | met |
+| retention (1 us, ff_hot) | at least 0 ps | 933 ps | retention, ff_hot | extracted slices | met |
+| retention_stretch (5 us, ff_hot) | at least 0 ps | 906 ps | retention, ff_hot | extracted slices | met |
+| energy | at most 3.5 pJ | 8.80 pJ | search, tt | extracted slices | missed, listed |
+| search_delay (ss_cold) | at most 3.0 ns | 4.45 ns at 0 C, 4.80 ns at 85 C | trimmed | extracted slices | missed, listed |
+| model_delay | at most 15% | 11.5% worst (sf_cold), 0.9 to 10.9% elsewhere | model | model against extracted slices | met |
+| logic_bench | 0 failures | 0 | logic | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL | met |
+| flow_violations | 0 | 0 | flow | routed | met |
+| flow_setup | at least 0 ns | 1.427 ns | flow | routed | met |
+| flow_hold | at least 0 ns | 0.082 ns | flow | routed | met |
 | match_level_slice (match_row, own row) | at least 0.8 V | 1.04 V lowest (ss_cold) | row on the extracted slice | extracted | met |
 | replica_stored_high (replica_row, own row) | at least 0.8 V | 1.00 V lowest (ss_cold) | row on the extracted slice | extracted | met |
 | slice area (each slice, own row) | at most 640 um2 | 602.6 um2 | layout | layout | met |
 
 The trimmed bench picks code 100 at every corner, where every code passes, so
-the passing run touches both ends of the code range. It takes 2.24 ns from the
-clock edge to the last settled MATCH output at tt, 1.56 ns at ff_hot, 1.89 ns
-at fs_hot, 3.21 ns at sf_cold and 3.93 ns at ss_cold. At ss, 1.08 V and 85 C,
-the condition of the search-delay row, one search of the pattern reads wrong
-(14 outputs, listed in `signoff/pending`). The search bench also reads every
-row back and refreshes row 7, all right.
+the passing run touches both ends of the code range. It takes 2.38 ns from the
+clock edge to the last settled MATCH output at tt, 1.68 ns at ff_hot, 2.05 ns
+at fs_hot, 3.38 ns at sf_cold and 4.45 ns at ss_cold. At ss, 1.08 V and 85 C,
+the condition of the search-delay row, the search overruns its cycle and 84
+outputs are wrong (listed in `signoff/pending` and in the design notes). The
+search bench also reads every row back and refreshes row 7, all right.
 
-Energy per search at tt, by block group (search bench in the same rehearsal,
-each group on its own copy of VDD; the keepers and the line precharge are the
-channel charge of those devices inside the column drivers):
+Energy per search at tt, by block group (search bench in the sign-off run of
+commit c9cb8ac, 8.78 pJ in all against 8.80 pJ in the CI run; each group on
+its own copy of VDD; the keepers and the line precharge are the channel charge
+of those devices inside the column drivers):
 
 | Part | pJ |
 |---|---|
-| keepers, up to the end of the evaluate phase | 2.47 |
-| line precharge | 0.74 |
-| rest of the column drivers | 0.56 |
-| control | 2.10 |
-| match sense and match-line precharge (array) | 0.87 |
-| wordline rail VWL (replica rewrite) | 0.56 |
-| trim delay | 0.32 |
+| keepers, up to the end of the evaluate phase | 3.12 |
+| line precharge | 0.73 |
+| rest of the column drivers | 0.51 |
+| control | 2.13 |
+| match sense and match-line precharge (array) | 0.95 |
+| wordline rail VWL (replica rewrite) | 0.66 |
+| trim delay | 0.27 |
 | match latches and MATCH loads | 0.17 |
-| replica driver | 0.16 |
-| wordline drivers on VDD | 0.08 |
-| total | 8.04 |
+| replica driver | 0.15 |
+| wordline drivers on VDD | 0.07 |
+| total | 8.78 |
 
-The keepers dominate. Their current is set by the mismatching rows, and it
-flows until DONE, which comes about 1.2 ns after the slowest single-trit
-crossing at tt because the replica tracks a line carrying 16 discharging rows
-and the sense stage (241 ps) and the trim delay (code 000 at 373 ps) are over
-their budgets. The row is listed in `signoff/pending`, with every other row
-that is not met yet.
+The keepers dominate. Their current is set by the mismatching rows and flows
+until DONE, which on the drawn slices comes later than on the schematic,
+because every match line carries 22 fF of wire. The row is listed in
+`signoff/pending`, with every other row that is not met yet.
+
+The slice rows are from the same CI run. Its two slice configurations passed
+whole (SIGNOFF PASS).
 
 ## Drawn slices
 
@@ -130,8 +142,8 @@ and a row pitch of 4.92 um; each slice is 122.2 um by 4.9 um. Each has its own
 configuration of kind analog (`signoff/match_row.toml`,
 `signoff/replica_row.toml`) with DRC, LVS, extraction (capacitance only) and a
 row of the row bench on the extracted slice. The extracted match line carries
-22.1 fF of wire (22.9 fF in the replica) against the 10 fF estimate that the
-macro decks still use.
+22.1 fF of wire (22.9 fF in the replica) against the early 10 fF estimate.
+Every macro deck simulates these extractions.
 
 ![The two drawn slices](doc/slices.png)
 
@@ -196,36 +208,38 @@ Python 3.11 with NumPy. `signoff` runs KLayout and netgen for DRC and LVS.
 ## Device counts and CPU time
 
 Counted from the leaf netlists that `make` builds (subcircuits expanded,
-sources and capacitors left out): search_core holds 2,762 MOS devices and the
-whole macro 3,381, of which the 272 cells are 1,088. Per block: tcam_cell 4,
+sources and capacitors left out): search_core holds 2,773 MOS devices and the
+whole macro 3,392, of which the 272 cells are 1,088. Per block: tcam_cell 4,
 match_sense 10, match_latch 10, column_driver 48, replica_driver 37,
 wordline_driver 20, row_decoder 106, sense_amp 32, sense_reference 1,
-trim_delay 28, timing_control 171.
+trim_delay 39, timing_control 171.
 
-The macro decks run with KLU, a charge tolerance of 1e-13 and a 75 ps step
-bound (design notes, "Solver settings"). A search_core cycle then costs about
-8 s of CPU and a macro cycle about 10 s. Time of each bench in the sign-off
-rehearsal (commit c1a2488), from the first to the last file of each run folder
-(one ngspice process a run, 8 runs at once on 8 cores):
+The search_core decks run trapezoidal steps at a 100 ps bound and the
+whole-macro decks Gear at a 75 ps bound, both with KLU and a charge tolerance
+of 1e-13 (design notes, "Step bound and integration method"). A search_core
+cycle on the drawn slices then costs 7 to 9 s of CPU (cutoff bench at tt). Time of each bench
+in the fresh-clone CI run of commit b6ba38a, from the first to the last file
+of each run folder (one ngspice process a run, 8 runs at once on 8 cores):
 
 | Bench | Runs | Cycles each | Time |
 |---|---|---|---|
-| margin (trim search, 20 mismatch samples) | 20 | 38 + 9 | 89.5 min, 4.9 min the longest |
-| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 9 + 52 | 93.3 min, 13.9 min the longest |
-| search (whole pattern, default code) | 1 | 52 | 7.5 min |
-| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.3 min |
+| margin (trim search, 20 mismatch samples) | 20 | 38 | 107.5 min, 5.7 min the longest |
+| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 10 + 52 | 111.6 min, 17.1 min the longest |
+| search (whole pattern, default code) | 1 | 52 | 8.9 min |
+| model (block runs and the reduced deck) | 5 | | 5.4 min |
+| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.5 min |
+| flow (OpenROAD, trim search logic) | 1 | | 1.9 min |
 | cutoff | 1 | 9 | 1.2 min |
+| logic (Icarus) | 1 | | under 0.1 min |
 
 The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
-search_delay, so ss_cold at 0 C runs twice. The rehearsal's `signoff run` of
-the macro took 32 min 52 s wall and 193.5 CPU-min (user time), and the two
-slice configurations 0.6 CPU-min each.
+search_delay, so ss_cold at 0 C runs twice.
 
-`.ci/run` in a fresh clone of commit 96e5b58, with `../shared` beside it and an
-empty HOME, took 34 min 30 s wall and 201.6 CPU-min (user and system time) on
-8 cores, 1.6 CPU-min over the 200 CPU-min budget (listed in
-`signoff/pending`). It ended with exit status 0: SIGNOFF OPEN for the macro
-(every failing row listed in `signoff/pending`) and SIGNOFF PASS for both
-slices, with the same figures as the rehearsal. The only change after it
-folded the repeated end of both slices in `layout/slices.tcl` into one
-procedure and recorded this run.
+`.ci/run` in that fresh clone (commit b6ba38a, `../shared` beside it, empty
+HOME) took 42 min 24 s wall and 246.1 CPU-min (user and system time) on 8
+cores, over the 200 CPU-min budget (listed in `signoff/pending`). It ended
+with exit status 0: 61 unit tests passed, SIGNOFF OPEN for the macro (every
+failing row and the one uncaught planted fault listed in `signoff/pending`)
+and SIGNOFF PASS for both slices. The commit after it adds the datasheet's
+generated table and plots from that run and updates this file, the pending
+list's figures and the design notes; it was not run through `.ci/run`.
