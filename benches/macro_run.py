@@ -32,12 +32,11 @@ DONE = "@@step done@@"
 STEP_BOUND = {True: "100p", False: "75p"}
 
 
-
-def levels(netlist):
+def levels(netlist, wanted=LEVELS):
     """The hand-written levels, less the slices that the run's netlist holds
     as drawn and extracted."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    return [level for level in LEVELS if Path(level).stem not in defined]
+    defined = outputs.subcircuits(netlist)
+    return [level for level in wanted if Path(level).stem not in defined]
 
 
 def probes(core):

@@ -3,7 +3,6 @@ the transistors' delay on a reduced search_core deck."""
 
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +20,6 @@ import search  # noqa: E402
 
 LEVELS = ["spice/match_row.sp", "spice/replica_row.sp"]
 PULL_A = 20e-6
-FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no such vector|singular matrix", re.I)
 
 
 def block_deck(run_dir, template, parameters):
@@ -31,8 +29,7 @@ def block_deck(run_dir, template, parameters):
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
-    lines += [f".include {ROOT / level}" for level in LEVELS if Path(level).stem not in defined]
+    lines += [f".include {ROOT / level}" for level in m.levels(os.environ["SIGNOFF_NETLIST"], LEVELS)]
     if parameters:
         lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()))
     deck = Path(run_dir) / template
@@ -48,7 +45,7 @@ def simulate(deck, table, marker):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (deck.parent / f"{deck.stem}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    bad = [line for line in log.splitlines() if m.FAILURE.search(line)]
     if result.returncode != 0 or bad or marker not in log:
         reason = bad[0].strip() if bad else f"exit status {result.returncode}"
         raise RuntimeError(f"{deck.name}: {reason}")
@@ -118,39 +115,35 @@ def main():
 
     # the model's figures
     model_delay = search.search_delay(parameters, code)
-    figure("clock_to_line_ps", parameters.clock_to_line_s * 1e12)
-    figure("replica_fall_ps", search.replica_fall(parameters) * 1e12)
-    figure("replica_fall_block_ps", measured["replica_fall_s"] * 1e12)
-    figure("single_fall_ps", search.single_trit_fall(parameters) * 1e12)
-    figure("single_fall_block_ps", measured["single_fall_s"] * 1e12)
-    figure("sense_ps", parameters.sense_s * 1e12)
-    figure("trim_ps", search.trim_delay(parameters, code) * 1e12)
-    figure("trim_step_ps", parameters.trim_step_s * 1e12)
-    figure("guard_ps", min(parameters.guard_low_s, parameters.guard_high_s) * 1e12)
-    figure("cut_to_match_ps", parameters.cut_to_match_s * 1e12)
-    figure("match_line_ff", parameters.match_line_f * 1e15)
-    figure("storage_ff", parameters.storage_f * 1e15)
-    figure("compare_ua", parameters.compare_a * 1e6)
-    figure("margin_ps", search.margin(parameters, code) * 1e12)
-    figure("margin_sigma_ps", search.crossing_spread(parameters) * 1e12)
-    figure("window_top_ns", search.window_top(parameters) * 1e9)
+    m.figure("clock_to_line_ps", parameters.clock_to_line_s * 1e12)
+    m.figure("replica_fall_ps", search.replica_fall(parameters) * 1e12)
+    m.figure("replica_fall_block_ps", measured["replica_fall_s"] * 1e12)
+    m.figure("single_fall_ps", search.single_trit_fall(parameters) * 1e12)
+    m.figure("single_fall_block_ps", measured["single_fall_s"] * 1e12)
+    m.figure("sense_ps", parameters.sense_s * 1e12)
+    m.figure("trim_ps", search.trim_delay(parameters, code) * 1e12)
+    m.figure("trim_step_ps", parameters.trim_step_s * 1e12)
+    m.figure("guard_ps", min(parameters.guard_low_s, parameters.guard_high_s) * 1e12)
+    m.figure("cut_to_match_ps", parameters.cut_to_match_s * 1e12)
+    m.figure("match_line_ff", parameters.match_line_f * 1e15)
+    m.figure("storage_ff", parameters.storage_f * 1e15)
+    m.figure("compare_ua", parameters.compare_a * 1e6)
+    m.figure("margin_ps", search.margin(parameters, code) * 1e12)
+    m.figure("margin_sigma_ps", search.crossing_spread(parameters) * 1e12)
+    m.figure("window_top_ns", search.window_top(parameters) * 1e9)
     print(("window top: beyond the column run, " if measured["droop_bounded"] else "window top: ")
           + f"the full-match line {'stays above' if measured['droop_bounded'] else 'falls to'} the trip point")
     print("trim map: " + search.map_text(search.trim_map(parameters)) + " (code 0 first, model)")
-    figure("kt_over_c_mv", search.kt_over_c_v(parameters) * 1e3)
-    figure("retention_us", search.retention(parameters) * 1e6)
-    figure("keeper_spread_pj", search.keeper_energy(parameters, [0, 1] + [8] * 14, code) * 1e12)
-    figure("block_delay_ns", measured["path_delay_s"] * 1e9)
-    figure("delay_ns", model_delay * 1e9)
+    m.figure("kt_over_c_mv", search.kt_over_c_v(parameters) * 1e3)
+    m.figure("retention_us", search.retention(parameters) * 1e6)
+    m.figure("keeper_spread_pj", search.keeper_energy(parameters, [0, 1] + [8] * 14, code) * 1e12)
+    m.figure("block_delay_ns", measured["path_delay_s"] * 1e9)
+    m.figure("delay_ns", model_delay * 1e9)
 
     # the transistors on the reduced deck
     transistors, _ = transistor_delay(run_dir, condition, code)
-    figure("transistor_delay_ns", transistors * 1e9)
-    figure("delay_error_pct", abs(model_delay - transistors) / transistors * 100)
-
-
-def figure(name, value):
-    outputs.figure(name, value)
+    m.figure("transistor_delay_ns", transistors * 1e9)
+    m.figure("delay_error_pct", abs(model_delay - transistors) / transistors * 100)
 
 
 if __name__ == "__main__":

@@ -234,6 +234,11 @@ print trip
 """
 
 
+def subcircuits(netlist):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+
+
 def trip_point(run_dir, header, cells, vdd, temp):
     """DC input level where a match_sense inverter's output crosses VDD/2,
     from a deck of that cell alone with the run's models."""
@@ -241,7 +246,7 @@ def trip_point(run_dir, header, cells, vdd, temp):
               if not re.match(r"\s*\.(param|temp|include\s+cells)", line, re.I)]
     # With the slices drawn, the run's cells hold match_sense only inside the
     # flat extraction. Its trip point is a DC figure, so the schematic serves.
-    if not re.search(r"^\.subckt\s+match_sense\s", Path(cells).read_text(), re.M | re.I):
+    if "match_sense" not in subcircuits(cells):
         cells = Path(__file__).resolve().parent.parent / "build" / "xschem" / "match_sense.spice"
         if not cells.is_file():
             raise ValueError(f"no match_sense netlist: {cells} is not built")
