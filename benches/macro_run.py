@@ -44,14 +44,16 @@ def probes(core):
     ngspice expressions that give them."""
     inside = "xdut." if core else "xdut.xcore."
     named = {"clk": "v(clk)", "cut": f"v({inside}cut)", "cut_n": f"v({inside}cut_n)",
-             }
+             "pre_n": f"v({inside}pre_n)"}
     outputs_ = ["match"] if core else ["match", "q", "qm"]
     for pin in outputs_:
         named.update({f"{pin}{i}": f"v({pin}{i})" for i in range(16)})
-    # the sense node by its name in the extracted slice
+    # the sense node and the first sense stage's output by their names in the extracted slice
     for r in range(16):
         named[f"ml{r}"] = f"v({inside}xarray.xrow{r}.ml)"
         named[f"sn{r}"] = f"v({inside}xarray.xrow{r}.xsense_sn)"
+        named[f"detect{r}"] = f"v({inside}xarray.xrow{r}.xsense_detect)"
+        named[f"miss{r}"] = f"v({inside}miss{r})"
     return named
 
 

@@ -42,7 +42,8 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
     clock = w.vector(waves, "clk")
     period = schedule["period_ns"] * NS
     result = {"errors": 0, "read_errors": 0, "searches": 0, "reads": 0,
-              "delay_ns": None, "margin_ps": None, "match_ml_v": None, "misses": [], "op_errors": {}}
+              "delay_ns": None, "margin_ps": None, "match_ml_v": None, "own_margin_ps": None,
+              "miss_lead_ps": None, "misses": [], "leads": [], "op_errors": {}}
     result.update(dict.fromkeys(STAGES))
 
     for index, operation in enumerate(schedule["operations"]):
@@ -92,6 +93,13 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
             delay = (last - clock_edge) / NS
             result["delay_ns"] = delay if result["delay_ns"] is None else max(result["delay_ns"], delay)
 
+        if early is not None and "miss0" in waves:
+            lead = miss_lead(waves, vdd, operation, clock_edge, early, sample)
+            if lead is not None:
+                keep_lowest(result, "miss_lead_ps", lead[0])
+                result["leads"].append(f"search {index} ({operation['tag']}): the last MISS (row {lead[1]}) "
+                                       f"settles {lead[0]:.1f} ps before the match latches close")
+
         # margin and match level where the search has a single-trit mismatch
         if trip_v is None or "sn0" not in waves:
             continue
@@ -99,9 +107,14 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
         fulls = [r for r in range(ROWS) if operation["match"][r]]
         if not singles:
             continue
+        own = "detect0" in waves
         if early is None:
             margin = -period / NS * 1e3
+            if own:
+                keep_lowest(result, "own_margin_ps", margin)
         else:
+            if own:
+                keep_lowest(result, "own_margin_ps", own_margin(waves, vdd, singles, clock_edge, early, sample))
             slowest = clock_edge
             for row in singles:
                 crossed = w.crossing(time, w.vector(waves, f"sn{row}"), trip_v, "fall", clock_edge, sample)
@@ -109,15 +122,51 @@ def evaluate(schedule, waves, vdd, trip_v=None, select=None):
                     crossed = w.crossing(time, w.vector(waves, f"ml{row}"), trip_v, "fall", clock_edge, sample)
                 slowest = max(slowest, crossed if crossed is not None else sample)
             margin = (early - slowest) / NS * 1e3
-        result["margin_ps"] = margin if result["margin_ps"] is None else min(result["margin_ps"], margin)
+        keep_lowest(result, "margin_ps", margin)
         stop = late if late is not None else sample
         for row in fulls:
             level = w.minimum(time, w.vector(waves, f"ml{row}"), clock_edge, stop)
-            result["match_ml_v"] = level if result["match_ml_v"] is None else min(result["match_ml_v"], level)
+            keep_lowest(result, "match_ml_v", level)
         if "bit0" in waves and early is not None:
             stages = stage_times(waves, vdd, operation, clock_edge, slowest, early, last, fulls, sample)
             worst(result, stages)
     return result
+
+
+def keep_lowest(result, name, value):
+    if value is not None:
+        result[name] = value if result[name] is None else min(result[name], value)
+
+
+def own_margin(waves, vdd, singles, clock_edge, cut, sample):
+    """Cut-off margin in ps against each single-trit row's own threshold: the
+    moment its first sense stage output (detect) rises through VDD/2, which
+    is when its sense node passes that stage's own switching point, mismatch
+    included. A row that never switches counts from the sample point."""
+    time = w.vector(waves, "time")
+    slowest = clock_edge
+    for row in singles:
+        switched = w.crossing(time, w.vector(waves, f"detect{row}"), vdd / 2, "rise", clock_edge, sample)
+        slowest = max(slowest, switched if switched is not None else sample)
+    return (cut - slowest) / NS * 1e3
+
+
+def miss_lead(waves, vdd, operation, clock_edge, cut, sample):
+    """Least time in ps from a mismatching row's MISS settling within 10% of
+    VDD to the match latches closing, which is PRE_N falling through VDD/2
+    after the cut-off, with that row. A MISS that never settles counts from
+    the sample point, and so does a latch that never closes. None where
+    every row matches."""
+    time = w.vector(waves, "time")
+    close = w.crossing(time, w.vector(waves, "pre_n"), vdd / 2, "fall", cut, sample)
+    close = sample if close is None else close
+    leads = []
+    for row in range(ROWS):
+        if operation["match"][row]:
+            continue
+        settled = w.settled(time, w.vector(waves, f"miss{row}"), vdd, 0.1 * vdd, clock_edge, sample)
+        leads.append(((close - (sample if settled is None else settled)) / NS * 1e3, row))
+    return min(leads) if leads else None
 
 
 def stage_times(waves, vdd, operation, clock_edge, slowest, early, settled_at, fulls, sample):

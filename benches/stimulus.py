@@ -255,6 +255,28 @@ def window_fills(code=DEFAULT_CODE):
     return program
 
 
+def back_to_back_fills(code=DEFAULT_CODE):
+    """The window fills written and searched back to back, with every column
+    case in both directions, so that each search follows a search or a write
+    with a changed key trit: the single fill with both keys, then 16 rows
+    mismatching into NBIT7, then 16 into BIT7, then the spread fill with both
+    keys."""
+    program = Program(code, core=True)
+    program.idle()
+    full, flipped = case("keys_fill", 2)
+    program.write_fill(case("fill_single", 16))
+    program.search(full, tag="single")
+    program.search(flipped, tag="column")
+    program.write_rows([ternary.ROWS - 1], full)
+    program.search(flipped, tag="column nbit")
+    program.write_rows(range(ternary.ROWS), flipped)
+    program.search(full, tag="column bit")
+    program.write_fill(case("fill_spread", 16))
+    program.search(full, tag="spread")
+    program.search(flipped, tag="spread flipped")
+    return program
+
+
 def trim_sweep():
     """Each fill written once, then searched at every code, with and without
     EARLY. The code pins change between searches like any input.

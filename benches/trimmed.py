@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_run as m  # noqa: E402
 import stimulus  # noqa: E402
 
-NAMES = ("errors", "read_errors", "margin_ps", "match_ml_v", "delay_ns")
+NAMES = ("errors", "read_errors", "margin_ps", "match_ml_v", "own_margin_ps", "miss_lead_ps", "delay_ns")
 
 
 def main():
@@ -40,6 +40,9 @@ def main():
     m.figure("read_errors", pattern["read_errors"])
     m.figure("margin_ps", window["margin_ps"])
     m.figure("match_ml_v", window["match_ml_v"])
+    m.figure("own_margin_ps", window["own_margin_ps"])
+    leads = [r["miss_lead_ps"] for r in (window, pattern) if r["miss_lead_ps"] is not None]
+    m.figure("miss_lead_ps", min(leads) if len(leads) == 2 else None)
     delays = [d for d in (window["delay_ns"], pattern["delay_ns"]) if d is not None]
     m.figure("delay_ns", max(delays) if len(delays) == 2 else None)
 

@@ -54,10 +54,13 @@ class Load(unittest.TestCase):
             self.assertEqual(list(waves.load(path)["a"]), [1.0, 2.0])
 
 
-def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, droop_v=0.3):
+def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, droop_v=0.3, sense=None):
     """One search at 2.5 ns: rows 0 and 1 single-trit mismatches whose sense
     nodes fall through the trip point at trip_ns, row 2 a full match that
-    droops to 0.9 V at 3 ns; VDD 1.2 V."""
+    droops to 0.9 V at 3 ns; VDD 1.2 V. sense = (own_ns, miss_ns, close_ns)
+    adds the first stage outputs of rows 0 and 1 rising through VDD/2 at
+    own_ns, their MISS rising through VDD/2 at miss_ns (None: never) and PRE_N
+    falling through VDD/2 at close_ns."""
     vdd = 1.2
     time = np.linspace(0, 7.5 * NS, 7501)
 
@@ -82,6 +85,17 @@ def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, dr
         data[f"match{row}"] = edge(cut_fall_ns + 0.3, False)
         expected[row], mismatches[row] = 0, 1
     data["ml2"] = vdd - droop_v * np.exp(-((time - 3 * NS) / (0.2 * NS)) ** 2)
+    if sense:
+        own_ns, miss_ns, close_ns = sense
+        for row in range(16):
+            data[f"detect{row}"] = np.zeros_like(time)
+            data[f"miss{row}"] = np.zeros_like(time)
+        for row in (0, 1):
+            if own_ns[row] is not None:
+                data[f"detect{row}"] = edge(own_ns[row], True)
+            if miss_ns[row] is not None:
+                data[f"miss{row}"] = edge(miss_ns[row], True)
+        data["pre_n"] = edge(close_ns, False)
     operation = {"kind": "search", "tag": "t", "edge_ns": 2.5, "match": match or expected, "mismatches": mismatches}
     if lines:
         # key 0 in column 0, X elsewhere: BIT0 falls through 0.6 V at 2.8 ns, the
@@ -148,6 +162,46 @@ class Evaluate(unittest.TestCase):
     def test_missing_line_fails(self):
         with self.assertRaises(ValueError):
             outputs.stage_times({"time": np.array([0.0, 1.0])}, 1.2, {"key": "0" * 16}, 0, 0, 0, 0, [], 1.0)
+
+    def test_own_margin_to_the_slowest_switch_in_both_orders(self):
+        for own in ((3.0, 3.3), (3.3, 3.0)):
+            result = search_case(3.5, 3.6, (3.0, 3.1), sense=(own, (3.2, 3.4), 3.9))
+            self.assertAlmostEqual(result["own_margin_ps"], 200, delta=2)
+        # a row that never switches counts from the sample point, 7.3 ns
+        never = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, None), (3.2, 3.4), 3.9))
+        self.assertAlmostEqual(never["own_margin_ps"], -3800, delta=2)
+
+    def test_miss_lead_to_the_latest_miss_in_both_orders(self):
+        # MISS is within 10% of VDD 40 ps after its mid-point with a 100 ps edge
+        for miss, latest in (((3.2, 3.4), 1), ((3.4, 3.2), 0)):
+            result = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), miss, 3.9))
+            self.assertAlmostEqual(result["miss_lead_ps"], 460, delta=2)
+            self.assertIn(f"(row {latest})", result["leads"][0])
+        late = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), (3.2, 4.1), 3.9))
+        self.assertAlmostEqual(late["miss_lead_ps"], -240, delta=2)
+        never = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), (3.2, None), 3.9))
+        self.assertAlmostEqual(never["miss_lead_ps"], -3400, delta=2)
+
+    def test_no_sense_vectors_give_no_sense_figures(self):
+        result = search_case(3.5, 3.5, (3.0, 3.1))
+        self.assertIsNone(result["own_margin_ps"])
+        self.assertIsNone(result["miss_lead_ps"])
+
+    def test_missing_sense_vector_fails(self):
+        schedule = {"period_ns": 5.0, "operations": [
+            {"kind": "search", "tag": "t", "edge_ns": 2.5, "match": [0, 0] + [1] * 14, "mismatches": [1, 1] + [0] * 14}]}
+        time = np.linspace(0, 7.5 * NS, 751)
+        flat = np.full_like(time, 1.2)
+        base = {"time": time, "clk": np.clip((time - 2.45 * NS) / (0.1 * NS), 0, 1) * 1.2,
+                "cut": 1.2 - np.clip((time - 3.45 * NS) / (0.1 * NS), 0, 1) * 1.2,
+                "cut_n": np.clip((time - 3.45 * NS) / (0.1 * NS), 0, 1) * 1.2,
+                **{f"match{r}": flat for r in range(16)}, **{f"miss{r}": flat for r in range(16)},
+                **{f"sn{r}": flat for r in range(16)}, **{f"ml{r}": flat for r in range(16)}}
+        # MISS saved without PRE_N, and row 1's first stage output missing
+        with self.assertRaises(ValueError):
+            outputs.evaluate(schedule, base, 1.2, 0.9)
+        with self.assertRaises(ValueError):
+            outputs.evaluate(schedule, {**base, "pre_n": flat, "detect0": flat}, 1.2, 0.9)
 
     def test_missing_vector_fails(self):
         with self.assertRaises(ValueError):
