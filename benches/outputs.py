@@ -154,7 +154,9 @@ def own_margin(waves, vdd, singles, clock_edge, cut, sample):
 def miss_lead(waves, vdd, operation, clock_edge, cut, sample):
     """Least time in ps from a mismatching row's MISS settling within 10% of
     VDD to the match latches closing, which is PRE_N falling through VDD/2
-    after the cut-off, with that row. A MISS that never settles counts from
+    after the cut-off, with that row. MISS only has to stay there until the
+    latch closes, since the precharge resets it afterwards. A MISS not yet
+    settled at the close counts from its later rise through 0.9 VDD, or from
     the sample point, and so does a latch that never closes. None where
     every row matches."""
     time = w.vector(waves, "time")
@@ -164,7 +166,10 @@ def miss_lead(waves, vdd, operation, clock_edge, cut, sample):
     for row in range(ROWS):
         if operation["match"][row]:
             continue
-        settled = w.settled(time, w.vector(waves, f"miss{row}"), vdd, 0.1 * vdd, clock_edge, sample)
+        miss = w.vector(waves, f"miss{row}")
+        settled = w.settled(time, miss, vdd, 0.1 * vdd, clock_edge, close)
+        if settled is None:
+            settled = w.crossing(time, miss, 0.9 * vdd, "rise", close, sample)
         leads.append(((close - (sample if settled is None else settled)) / NS * 1e3, row))
     return min(leads) if leads else None
 

@@ -60,7 +60,8 @@ def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, dr
     droops to 0.9 V at 3 ns; VDD 1.2 V. sense = (own_ns, miss_ns, close_ns)
     adds the first stage outputs of rows 0 and 1 rising through VDD/2 at
     own_ns, their MISS rising through VDD/2 at miss_ns (None: never) and PRE_N
-    falling through VDD/2 at close_ns."""
+    falling through VDD/2 at close_ns; a fourth entry resets MISS through
+    VDD/2 at that time."""
     vdd = 1.2
     time = np.linspace(0, 7.5 * NS, 7501)
 
@@ -86,7 +87,8 @@ def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, dr
         expected[row], mismatches[row] = 0, 1
     data["ml2"] = vdd - droop_v * np.exp(-((time - 3 * NS) / (0.2 * NS)) ** 2)
     if sense:
-        own_ns, miss_ns, close_ns = sense
+        own_ns, miss_ns, close_ns = sense[:3]
+        reset_ns = sense[3] if len(sense) > 3 else None
         for row in range(16):
             data[f"detect{row}"] = np.zeros_like(time)
             data[f"miss{row}"] = np.zeros_like(time)
@@ -95,6 +97,8 @@ def search_case(cut_fall_ns, cut_n_rise_ns, trip_ns, match=None, lines=False, dr
                 data[f"detect{row}"] = edge(own_ns[row], True)
             if miss_ns[row] is not None:
                 data[f"miss{row}"] = edge(miss_ns[row], True)
+                if reset_ns is not None:
+                    data[f"miss{row}"] = np.minimum(data[f"miss{row}"], edge(reset_ns, False))
         data["pre_n"] = edge(close_ns, False)
     operation = {"kind": "search", "tag": "t", "edge_ns": 2.5, "match": match or expected, "mismatches": mismatches}
     if lines:
@@ -181,6 +185,12 @@ class Evaluate(unittest.TestCase):
         self.assertAlmostEqual(late["miss_lead_ps"], -240, delta=2)
         never = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), (3.2, None), 3.9))
         self.assertAlmostEqual(never["miss_lead_ps"], -3400, delta=2)
+
+    def test_miss_reset_after_the_latch_closes_keeps_its_lead(self):
+        reset = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), (3.2, 3.4), 3.9, 4.2))
+        self.assertAlmostEqual(reset["miss_lead_ps"], 460, delta=2)
+        early = search_case(3.5, 3.5, (3.0, 3.1), sense=((3.0, 3.1), (3.2, 3.4), 3.9, 3.7))
+        self.assertLess(early["miss_lead_ps"], -1000)
 
     def test_no_sense_vectors_give_no_sense_figures(self):
         result = search_case(3.5, 3.5, (3.0, 3.1))
