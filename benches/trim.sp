@@ -6,10 +6,12 @@ XMP y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMN y a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 .ends
 
-* DONE input of timing_control: the CUT pull-down gate, its PMOS and the wire
+* DONE input of timing_control: the CUT pull-down gate and its PMOS, the SE gate and the wire
 .subckt done_load a vdd vss
-XMN vss a vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XMP vdd a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMN vss a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XMP vdd a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNG vss a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMPG vdd a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Cwire a vss 3f
 .ends
 
