@@ -1,4 +1,5 @@
-* column driver: searches with keys 0, 1, X, writes of 1, 0, X against bridging rows, a held line under load
+* column driver: searches with keys 0, 1, X, writes of 1, 0, X against bridging rows, a held line under load,
+* short latch windows and the column case
 
 * stimulus buffer, gives every control a real driver and edge
 .subckt source_buffer in out VDD VSS
@@ -14,8 +15,11 @@ VDDN VDDN 0 {vdd}
 VDDB VDDB 0 {vdd}
 VSTORED stored_src 0 {vdd-0.1}
 
-* clock edges at 5, 10, ... 35 ns: search key 0, key 1, X, write 1, 0, X, then key 0 against the held-line load
+* clock edges at 5, 10, ... 45 ns: search key 0, key 1, X, write 1, 0, X, key 0 against the held-line load,
+* then key 1 on the column-case load and X, each after a short latch window
 * LE falls 0.12 ns after each edge and rises when the precharge starts; D and M change 0.3 ns after the edge
+* and reach the pins through 1 kOhm with 0.1 ns edges. Before the searches at 40 and 45 ns, D or M changes
+* while LE is low and LE then opens for only 0.82 ns, as in the macro at ss_cold.
 VLE le_src 0 PWL(0 {vdd}
 + 5.12n {vdd} 5.18n 0 6.25n 0 6.31n {vdd}
 + 10.12n {vdd} 10.18n 0 11.25n 0 11.31n {vdd}
@@ -23,9 +27,13 @@ VLE le_src 0 PWL(0 {vdd}
 + 20.12n {vdd} 20.18n 0 22.0n 0 22.06n {vdd}
 + 25.12n {vdd} 25.18n 0 27.0n 0 27.06n {vdd}
 + 30.12n {vdd} 30.18n 0 32.0n 0 32.06n {vdd}
-+ 35.12n {vdd} 35.18n 0 36.25n 0 36.31n {vdd})
-VD d_src 0 PWL(0 0 5.3n 0 5.36n {vdd} 10.3n {vdd} 10.36n 0 15.3n 0 15.36n {vdd} 20.3n {vdd} 20.36n 0 30.3n 0)
-VM m_src 0 PWL(0 0 10.3n 0 10.36n {vdd} 15.3n {vdd} 15.36n 0 25.3n 0 25.36n {vdd} 30.3n {vdd} 30.36n 0)
++ 35.12n {vdd} 35.18n 0 39.3n 0 39.36n {vdd}
++ 40.12n {vdd} 40.18n 0 44.3n 0 44.36n {vdd}
++ 45.12n {vdd} 45.18n 0 46.25n 0 46.31n {vdd})
+VD d_src 0 PWL(0 0 5.3n 0 5.4n {vdd} 10.3n {vdd} 10.4n 0 15.3n 0 15.4n {vdd} 20.3n {vdd} 20.4n 0
++ 37.0n 0 37.1n {vdd} 42.0n {vdd} 42.1n 0)
+VM m_src 0 PWL(0 0 10.3n 0 10.4n {vdd} 15.3n {vdd} 15.4n 0 25.3n 0 25.4n {vdd} 30.3n {vdd} 30.4n 0
++ 42.0n 0 42.1n {vdd})
 VPRE pre_src 0 PWL(0 0
 + 5.05n 0 5.11n {vdd} 6.2n {vdd} 6.26n 0
 + 10.05n 0 10.11n {vdd} 11.2n {vdd} 11.26n 0
@@ -33,12 +41,16 @@ VPRE pre_src 0 PWL(0 0
 + 20.05n 0 20.11n {vdd} 22.0n {vdd} 22.06n 0
 + 25.05n 0 25.11n {vdd} 27.0n {vdd} 27.06n 0
 + 30.05n 0 30.11n {vdd} 32.0n {vdd} 32.06n 0
-+ 35.05n 0 35.11n {vdd} 36.2n {vdd} 36.26n 0)
++ 35.05n 0 35.11n {vdd} 36.2n {vdd} 36.26n 0
++ 40.05n 0 40.11n {vdd} 41.2n {vdd} 41.26n 0
++ 45.05n 0 45.11n {vdd} 46.2n {vdd} 46.26n 0)
 VSE se_src 0 PWL(0 0
 + 5.1n 0 5.16n {vdd} 6.1n {vdd} 6.16n 0
 + 10.1n 0 10.16n {vdd} 11.1n {vdd} 11.16n 0
 + 15.1n 0 15.16n {vdd} 16.1n {vdd} 16.16n 0
-+ 35.1n 0 35.16n {vdd} 36.1n {vdd} 36.16n 0)
++ 35.1n 0 35.16n {vdd} 36.1n {vdd} 36.16n 0
++ 40.1n 0 40.16n {vdd} 41.1n {vdd} 41.16n 0
++ 45.1n 0 45.16n {vdd} 46.1n {vdd} 46.16n 0)
 VWE we_src 0 PWL(0 0
 + 20.1n 0 20.16n {vdd} 21.65n {vdd} 21.71n 0
 + 25.1n 0 25.16n {vdd} 26.65n {vdd} 26.71n 0
@@ -46,22 +58,24 @@ VWE we_src 0 PWL(0 0
 VBRIDGE bridge_src 0 PWL(0 0 20.1n 0 20.16n {vdd} 26.65n {vdd} 26.71n 0)
 VBRIDGEX bridgex_src 0 PWL(0 0 30.1n 0 30.16n {vdd} 31.65n {vdd} 31.71n 0)
 VLOAD load_src 0 PWL(0 0 35.25n 0 35.31n {vdd} 36.1n {vdd} 36.16n 0)
+VROWGATE row_src 0 PWL(0 0 40.1n 0 40.16n {vdd} 41.1n {vdd} 41.16n 0)
 
-XBLE le_src LE VDDB 0 source_buffer
-XBD d_src D VDDB 0 source_buffer
-XBM m_src M VDDB 0 source_buffer
+XBLE le_src enable VDDB 0 source_buffer
+RD d_src D 1k
+RM m_src M 1k
 XBPRE pre_src PRE_N VDDB 0 source_buffer
 XBSE se_src se_drive VDDB 0 source_buffer
 XBWE we_src WE VDDB 0 source_buffer
 XBBR bridge_src bridge VDDB 0 source_buffer
 XBBX bridgex_src bridgex VDDB 0 source_buffer
 XBST load_src stored stored_src 0 source_buffer
+XBRG row_src row_gate VDDB 0 source_buffer
 
 * SE reaches the column through a probe, for its gate charge
 VSEPROBE se_drive SE 0
 
 * column under test: 16 cells storing X, the wire and the sense amplifier input (estimates)
-X1 D M LE PRE_N SE WE BIT NBIT VDD 0 column_driver
+X1 D M enable PRE_N SE WE BIT NBIT VDD 0 column_driver
 XC0 BIT NBIT 0 VDD 0 tcam_cell
 XC1 BIT NBIT 0 VDD 0 tcam_cell
 XC2 BIT NBIT 0 VDD 0 tcam_cell
@@ -85,7 +99,7 @@ Csense_nbit NBIT 0 2f
 .ic v(xc0.sb1)=0 v(xc0.sb0)=0 v(xc1.sb1)=0 v(xc1.sb0)=0 v(xc2.sb1)=0 v(xc2.sb0)=0 v(xc3.sb1)=0 v(xc3.sb0)=0 v(xc4.sb1)=0 v(xc4.sb0)=0 v(xc5.sb1)=0 v(xc5.sb0)=0 v(xc6.sb1)=0 v(xc6.sb0)=0 v(xc7.sb1)=0 v(xc7.sb0)=0 v(xc8.sb1)=0 v(xc8.sb0)=0 v(xc9.sb1)=0 v(xc9.sb0)=0 v(xc10.sb1)=0 v(xc10.sb0)=0 v(xc11.sb1)=0 v(xc11.sb0)=0 v(xc12.sb1)=0 v(xc12.sb0)=0 v(xc13.sb1)=0 v(xc13.sb0)=0 v(xc14.sb1)=0 v(xc14.sb0)=0 v(xc15.sb1)=0 v(xc15.sb0)=0
 
 * neighbour column always written 1, its high line feeds the bridges of the X write
-X2 VDDN 0 LE PRE_N 0 WE BITN NBITN VDDN 0 column_driver
+X2 VDDN 0 enable PRE_N 0 WE BITN NBITN VDDN 0 column_driver
 XCBITN BITN 0 cap_cmim w=4.03u l=4.03u m=1
 XCNBITN NBITN 0 cap_cmim w=4.03u l=4.03u m=1
 
@@ -106,6 +120,25 @@ XMS3 NBIT stored sink 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMS4 NBIT stored sink 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMS5 NBIT stored sink 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMS6 NBIT stored sink 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+
+* column case: 15 mismatching rows discharging into the pulled NBIT, each a compare device with its gate
+* at VDD (the highest stored level) and its drain at a precharged match line, from SE rising in the search at 40 ns
+VROWS rows 0 {vdd}
+XMR0 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR1 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR2 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR3 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR4 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR5 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR6 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR7 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR8 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR9 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR10 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR11 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR12 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR13 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMR14 rows row_gate NBIT 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
 * capacitance probe: a second column, idle, with its own cells and wire, BITC swept by its probe source
 X3 0 0 VDD VDD 0 0 BITC NBITC VDD 0 column_driver
@@ -135,8 +168,9 @@ VCAPN NBITC 0 {vdd}
 
 .control
 set num_threads=1
-save v(VDD) v(SE) v(LE) v(BIT) v(NBIT) i(VDD) i(VPROBE) i(VSEPROBE) i(VSINK) i(VCAP)
-tran 10p 38n
+save v(VDD) v(SE) v(enable) v(BIT) v(NBIT) v(x1.data) v(x1.masking) v(x1.keep_bit_n) v(x1.keep_nbit_n)
+save i(VDD) i(VPROBE) i(VSEPROBE) i(VSINK) i(VCAP) i(VROWS)
+tran 10p 48n
 let supply = v(VDD)[0]
 let vh = supply/2
 let errors = 0
@@ -299,6 +333,84 @@ if line_cap_ff gt 50
   let errors = errors + 1
 end
 
+* keeper gates back at 90% of the supply after SE falls at VDD/2: key 0 (NBIT kept), key 1 (BIT kept), X (both)
+let top = 0.9 * supply
+let se_off0 = 0
+let se_off1 = 0
+let se_offx = 0
+let keep_off0 = 1
+let keep_off1 = 1
+let keep_offx_bit = 1
+let keep_offx_nbit = 1
+meas tran se_off0 when v(SE)=$&vh fall=1
+meas tran se_off1 when v(SE)=$&vh fall=2
+meas tran se_offx when v(SE)=$&vh fall=3
+meas tran keep_off0 when v(x1.keep_nbit_n)=$&top rise=1 from=6.0n
+meas tran keep_off1 when v(x1.keep_bit_n)=$&top rise=1 from=11.0n
+meas tran keep_offx_bit when v(x1.keep_bit_n)=$&top rise=1 from=16.0n
+meas tran keep_offx_nbit when v(x1.keep_nbit_n)=$&top rise=1 from=16.0n
+let keeper = vector(4)
+let keeper[0] = keep_off0 - se_off0
+let keeper[1] = keep_off1 - se_off1
+let keeper[2] = keep_offx_bit - se_offx
+let keeper[3] = keep_offx_nbit - se_offx
+let keeper_off_ps = 1e12 * vecmax(keeper)
+if vecmax(keeper) gt 0.1n or vecmin(keeper) lt 0
+  let errors = errors + 1
+end
+
+* short latch windows: D rose at 37 ns and M at 42 ns while LE was low, D fell at 42 ns; LE then opened
+* for 0.82 ns. Settle time from LE at VDD/2 to the latch node within 10% of the supply of its new level.
+let bottom = 0.1 * supply
+let open_key = 0
+let open_mask = 0
+let settle_key1 = 1
+let settle_key0 = 1
+let settle_mask = 1
+meas tran open_key when v(enable)=$&vh rise=1 from=39n
+meas tran open_mask when v(enable)=$&vh rise=1 from=44n
+meas tran settle_key1 when v(x1.data)=$&top rise=1 from=39n
+meas tran settle_key0 when v(x1.data)=$&bottom fall=1 from=44n
+meas tran settle_mask when v(x1.masking)=$&top rise=1 from=44n
+let latch = vector(3)
+let latch[0] = settle_key1 - open_key
+let latch[1] = settle_key0 - open_mask
+let latch[2] = settle_mask - open_mask
+let latch_settle_ps = 1e12 * vecmax(latch)
+if vecmax(latch) gt 0.5n or vecmin(latch) lt 0
+  let errors = errors + 1
+end
+
+* the search after each short window: key 1 pulls NBIT and holds BIT, X holds both
+let fall_short = -1
+let short_bit1 = 0
+let short_bitx = 0
+let short_nbitx = 0
+meas tran fall_short trig v(SE) val=$&vh td=40n rise=1 targ v(NBIT) val=$&vh td=40n fall=1
+meas tran short_bit1 min v(BIT) from=40.1n to=41.1n
+meas tran short_bitx min v(BIT) from=45.1n to=46.1n
+meas tran short_nbitx min v(NBIT) from=45.1n to=46.1n
+let short_fall_ps = 1e12 * fall_short
+if fall_short lt 0 or fall_short gt 0.5n
+  let errors = errors + 1
+end
+if short_bit1 lt floor or short_bitx lt floor or short_nbitx lt floor
+  let errors = errors + 1
+end
+
+* column case: the pulled NBIT under 15 rows' current, highest level from 0.6 ns after SE to SE falling;
+* judged as level over current, 70 mV at 0.97 mA, because the rows' current changes with the corner
+let case_v = 1
+let case_a = 0
+meas tran case_v max v(NBIT) from=40.7n to=41.1n
+meas tran case_a avg i(VROWS) from=40.5n to=41.1n
+let column_case_mv = 1000 * case_v
+let column_case_ma = -1000 * case_a
+let column_case_ohm = case_v / (-case_a)
+if column_case_ohm gt 75
+  let errors = errors + 1
+end
+
 echo "column.search_fall_ps = $&search_fall_ps"
 echo "column.search_low_mv = $&search_low_mv"
 echo "column.write_high_sag_mv = $&write_high_sag_mv"
@@ -313,6 +425,12 @@ echo "column.search_x_energy_fj = $&energy_x_fj"
 echo "column.se_energy_fj = $&se_energy_fj"
 echo "column.se_load_ff = $&se_load_ff"
 echo "column.line_cap_ff = $&line_cap_ff"
+echo "column.keeper_off_ps = $&keeper_off_ps"
+echo "column.latch_settle_ps = $&latch_settle_ps"
+echo "column.short_window_fall_ps = $&short_fall_ps"
+echo "column.column_case_mv = $&column_case_mv"
+echo "column.column_case_ma = $&column_case_ma"
+echo "column.column_case_ohm = $&column_case_ohm"
 echo "column.errors = $&errors"
 .endc
 .end
