@@ -38,6 +38,23 @@ Xtrip tml MLPRE_T VSS VDD VSS tmiss VDD VSS match_sense
 Vtml tml 0 0
 Vtpre MLPRE_T 0 {vdd}
 
+* A lone sense stage whose match line ramps to 30 mV below the trip point and is
+* cut off there, then precharged. The level follows the trip point found by the
+* DC sweep, through Vtarget, which the control block sets before the transient.
+Xnear nml pre_near VSS cut_near cutn_near nmiss VDD VSS match_sense
+Cnear nml VSS 40f
+XlnNEAR VSS nmiss VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XlpNEAR VDD nmiss VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+Cnmiss nmiss VSS 5f
+Xhold nml hold nlevel VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Vtarget target 0 0.6
+Vramp ramp 0 pwl(0 0 1.2n 0 2.2n 1)
+Blevel nlevel 0 V = v(VDD) + (v(target) - v(VDD))*v(ramp)
+Vhold hold 0 pwl(0 0 1.0n 0 1.1n {vwl} 2.6n {vwl} 2.7n 0)
+Vpre_near pre_near 0 pwl(0 0 1.0n 0 1.05n {vdd} 4.0n {vdd} 4.05n 0)
+Vcut_near cut_near 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0 3.9n 0 3.95n {vdd})
+Vcutn_near cutn_near 0 pwl(0 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0)
+
 * wordline loads, estimate: wire to the wordline driver
 Cwl WL VSS 5f
 Crwl RWL VSS 5f
@@ -331,9 +348,11 @@ dc Vtml 0 1.4 2m
 let vmid = 0.5*v(VDD)[0]
 meas dc trip when v(tmiss)=$&vmid cross=1
 set trip_v = $&trip
+let near_target = trip - 0.03
+alter vtarget dc = $&near_target
 destroy all
 
-save v(VDD) v(MISS) v(FIRE) v(DONE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(dba) v(drsl) v(RSEL) v(CUT)
+save v(nmiss) v(xnear.sn) v(pre_near) v(VDD) v(MISS) v(FIRE) v(DONE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(dba) v(drsl) v(RSEL) v(CUT)
 + v(xrow.xcell0.sb1) v(xreplica.xcell0.sb1) v(BIT0) v(NBIT0) v(BIT8) v(NBIT8) v(BIT12) v(NBIT12)
 tran 20p 30n
 
@@ -380,6 +399,22 @@ meas tran cut_ml_low min v(xrow.ml) from=26.4n to=27n
 meas tran cut_sn_low min v(xrow.xsense.sn) from=25.9n to=27.4n
 meas tran cut_miss max v(MISS) from=25.9n to=27.4n
 
+* sense node cut off 30 mV below the trip point, then precharged
+* A MISS that never rises before the precharge leaves near_miss_seen at 0 and
+* near_ps at the whole time the node was held below the trip point.
+meas tran t_near_sn when v(xnear.sn)=$trip_v fall=1
+meas tran near_sn find v(xnear.sn) at=2.6n
+let t_near_miss = 0
+meas tran t_near_miss when v(nmiss)=$&vmid rise=1 to=4n
+let near_miss_seen = t_near_miss gt 0
+let t_near_miss = near_miss_seen*t_near_miss + (1 - near_miss_seen)*4n
+let near_ps = (t_near_miss - t_near_sn)*1e12
+meas tran t_near_pre when v(pre_near)=$&vmid fall=1 td=3n
+let t_near_reset = 0
+meas tran t_near_reset when v(nmiss)=$&vmid fall=1 td=3n
+let near_reset_ps = (t_near_reset - t_near_pre)*1e12*(t_near_reset gt 0)
+meas tran near_reset_sn find v(xnear.sn) at=5n
+
 * stored highs
 meas tran sb1_row find v(xrow.xcell0.sb1) at=9.9n
 meas tran sb1_replica find v(xreplica.xcell0.sb1) at=14.9n
@@ -400,6 +435,11 @@ echo "read_errors = $&read_errors"
 echo "cut_ml_v = $&cut_ml_low"
 echo "cut_sn_v = $&cut_sn_low"
 echo "cut_miss_v = $&cut_miss"
+echo "near_sn_v = $&near_sn"
+echo "near_miss_seen = $&near_miss_seen"
+echo "near_ps = $&near_ps"
+echo "near_reset_ps = $&near_reset_ps"
+echo "near_reset_sn_v = $&near_reset_sn"
 echo "sb1_row_v = $&sb1_row"
 echo "sb1_replica_v = $&sb1_replica"
 .endc
