@@ -38,9 +38,9 @@ Xtrip tml MLPRE_T VSS VDD VSS tmiss VDD VSS match_sense
 Vtml tml 0 0
 Vtpre MLPRE_T 0 {vdd}
 
-* A lone sense stage whose match line ramps to 30 mV below the trip point and is
-* cut off there, then precharged. The level follows the trip point found by the
-* DC sweep, through Vtarget, which the control block sets before the transient.
+* A lone sense stage whose match line ramps to 30 mV below the trip point, is held
+* there for 1 ns, is cut off and is then precharged. The level follows the trip point
+* of the DC sweep through Vtarget, which the control block sets before the transient.
 Xnear nml pre_near VSS cut_near cutn_near nmiss VDD VSS match_sense
 Cnear nml VSS 40f
 XlnNEAR VSS nmiss VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -50,10 +50,10 @@ Xhold nml hold nlevel VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Vtarget target 0 0.6
 Vramp ramp 0 pwl(0 0 1.2n 0 2.2n 1)
 Blevel nlevel 0 V = v(VDD) + (v(target) - v(VDD))*v(ramp)
-Vhold hold 0 pwl(0 0 1.0n 0 1.1n {vwl} 2.6n {vwl} 2.7n 0)
-Vpre_near pre_near 0 pwl(0 0 1.0n 0 1.05n {vdd} 4.0n {vdd} 4.05n 0)
-Vcut_near cut_near 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0 3.9n 0 3.95n {vdd})
-Vcutn_near cutn_near 0 pwl(0 0 2.5n 0 2.55n {vdd} 3.9n {vdd} 3.95n 0)
+Vhold hold 0 pwl(0 0 1.0n 0 1.1n {vwl} 3.3n {vwl} 3.4n 0)
+Vpre_near pre_near 0 pwl(0 0 1.0n 0 1.05n {vdd} 4.5n {vdd} 4.55n 0)
+Vcut_near cut_near 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0 4.4n 0 4.45n {vdd})
+Vcutn_near cutn_near 0 pwl(0 0 3.2n 0 3.25n {vdd} 4.4n {vdd} 4.45n 0)
 
 * wordline loads, estimate: wire to the wordline driver
 Cwl WL VSS 5f
@@ -352,7 +352,7 @@ let near_target = trip - 0.03
 alter vtarget dc = $&near_target
 destroy all
 
-save v(nmiss) v(xnear.sn) v(pre_near) v(VDD) v(MISS) v(FIRE) v(DONE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(dba) v(drsl) v(RSEL) v(CUT)
+save v(nmiss) v(xnear.sn) v(pre_near) v(VDD) v(MISS) v(FIRE) v(DONE) v(xrow.ml) v(xrow.xsense.sn) v(xreplica.ml) v(xreplica.xsense.sn) v(dba) v(drsl) v(RSEL) v(CUT)
 + v(xrow.xcell0.sb1) v(xreplica.xcell0.sb1) v(BIT0) v(NBIT0) v(BIT8) v(NBIT8) v(BIT12) v(NBIT12)
 tran 20p 30n
 
@@ -368,17 +368,21 @@ let match_droop_v = ml_key - ml_low
 * single-trit mismatch and the replica, crossings at the DC trip point
 meas tran t_key when v(dba)=$&vmid rise=1 td=15n
 meas tran t_ml when v(xrow.ml)=$trip_v fall=1 td=15n
+meas tran t_sn when v(xrow.xsense.sn)=$trip_v fall=1 td=15n
 meas tran t_miss when v(MISS)=$&vmid rise=1 td=15n
 meas tran t_rkey when v(drsl)=$&vmid rise=1 td=15n
 meas tran t_rml when v(xreplica.ml)=$trip_v fall=1 td=15n
+meas tran t_rsn when v(xreplica.xsense.sn)=$trip_v fall=1 td=15n
 meas tran t_fire when v(FIRE)=$&vmid rise=1 td=15n
 meas tran t_done when v(DONE)=$&vmid rise=1 td=15n
 meas tran miss_reset when v(MISS)=$&vmid fall=1 td=17.5n
 meas tran t_pre when v(dba)=$&vmid fall=1 td=17n
 let ml_fall_ps = (t_ml - t_key)*1e12
 let sense_ps = (t_miss - t_ml)*1e12
+let node_sense_ps = (t_miss - t_sn)*1e12
 let mismatch_ps = (t_miss - t_key)*1e12
 let fire_sense_ps = (t_fire - t_rml)*1e12
+let fire_node_sense_ps = (t_fire - t_rsn)*1e12
 let fire_ps = (t_fire - t_rkey)*1e12
 let fire_lead_ps = mismatch_ps - fire_ps
 let done_ps = (t_done - t_fire)*1e12
@@ -400,20 +404,25 @@ meas tran cut_sn_low min v(xrow.xsense.sn) from=25.9n to=27.4n
 meas tran cut_miss max v(MISS) from=25.9n to=27.4n
 
 * sense node cut off 30 mV below the trip point, then precharged
-* A MISS that never rises before the precharge leaves near_miss_seen at 0 and
-* near_ps at the whole time the node was held below the trip point.
+* A MISS that never rises before the precharge leaves near_miss_seen at 0, near_ps at
+* the time from the crossing to the precharge, and near_reset_ps at 0.
 meas tran t_near_sn when v(xnear.sn)=$trip_v fall=1
-meas tran near_sn find v(xnear.sn) at=2.6n
-let t_near_miss = 0
-meas tran t_near_miss when v(nmiss)=$&vmid rise=1 to=4n
-let near_miss_seen = t_near_miss gt 0
-let t_near_miss = near_miss_seen*t_near_miss + (1 - near_miss_seen)*4n
+meas tran near_sn find v(xnear.sn) at=3.2n
+meas tran near_miss_max max v(nmiss) from=2n to=4.5n
+let near_miss_seen = near_miss_max gt vmid
+let t_near_miss = 4.5n
+if near_miss_seen
+  meas tran t_near_miss when v(nmiss)=$&vmid rise=1 to=4.5n
+end
 let near_ps = (t_near_miss - t_near_sn)*1e12
-meas tran t_near_pre when v(pre_near)=$&vmid fall=1 td=3n
-let t_near_reset = 0
-meas tran t_near_reset when v(nmiss)=$&vmid fall=1 td=3n
-let near_reset_ps = (t_near_reset - t_near_pre)*1e12*(t_near_reset gt 0)
-meas tran near_reset_sn find v(xnear.sn) at=5n
+meas tran t_near_pre when v(pre_near)=$&vmid fall=1 td=4n
+meas tran near_miss_end find v(nmiss) at=6n
+let near_reset_ps = 0
+if near_miss_seen and (near_miss_end lt vmid)
+  meas tran t_near_reset when v(nmiss)=$&vmid fall=1 td=4n
+  let near_reset_ps = (t_near_reset - t_near_pre)*1e12
+end
+meas tran near_reset_sn find v(xnear.sn) at=5.5n
 
 * stored highs
 meas tran sb1_row find v(xrow.xcell0.sb1) at=9.9n
@@ -425,8 +434,10 @@ echo "match_ml_v = $&ml_low"
 echo "match_miss_v = $&miss_full"
 echo "ml_fall_ps = $&ml_fall_ps"
 echo "sense_ps = $&sense_ps"
+echo "node_sense_ps = $&node_sense_ps"
 echo "mismatch_ps = $&mismatch_ps"
 echo "fire_sense_ps = $&fire_sense_ps"
+echo "fire_node_sense_ps = $&fire_node_sense_ps"
 echo "fire_ps = $&fire_ps"
 echo "fire_lead_ps = $&fire_lead_ps"
 echo "done_ps = $&done_ps"
