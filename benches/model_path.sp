@@ -6,10 +6,12 @@ XMP y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMN y a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 .ends
 
-* DONE input of timing_control: the CUT pull-down gate, its PMOS and the wire
+* DONE input of timing_control: the CUT pull-down gate and its PMOS, the SE gate and the wire
 .subckt done_load a vdd vss
-XMN vss a vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XMP vdd a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMN vss a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XMP vdd a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNG vss a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMPG vdd a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Cwire a vss 3f
 .ends
 
@@ -17,12 +19,13 @@ VDD VDD 0 {vdd}
 VWL VWL 0 {vwl}
 VSS VSS 0 0
 
-* an idle cycle at 2.5 ns rewrites the replica, the search edge is at 7.5 ns
+* a write cycle at 2.5 ns rewrites the replica, the search edge is at 7.5 ns
 VCLK clk_src 0 PWL(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0 7.55n {vdd} 9.95n {vdd} 10.05n 0)
 RCLK clk_src CLK 100
 VSRCH srch_src 0 PWL(0 0 5n 0 5.1n {vdd})
 RSRCH srch_src SRCH 1k
-RWRITE WRITE VSS 1k
+VWRITE write_src 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
+RWRITE write_src WRITE 1k
 RREAD READ VSS 1k
 
 * trim code pins and EARLY through 1 kOhm
