@@ -22,8 +22,12 @@ Xrow13 BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13
 Xrow14 BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 BIT14 BIT15 NBIT0 NBIT1 NBIT2 NBIT3 NBIT4 NBIT5 NBIT6 NBIT7 NBIT8 NBIT9 NBIT10 NBIT11 NBIT12 NBIT13 NBIT14 NBIT15 WL14 MLPRE_N14 RSEL14 CUT CUT_N MISS14 VDD VSS match_row
 Xrow15 BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 BIT10 BIT11 BIT12 BIT13 BIT14 BIT15 NBIT0 NBIT1 NBIT2 NBIT3 NBIT4 NBIT5 NBIT6 NBIT7 NBIT8 NBIT9 NBIT10 NBIT11 NBIT12 NBIT13 NBIT14 NBIT15 WL15 MLPRE_N15 RSEL15 CUT CUT_N MISS15 VDD VSS match_row
 
-* replica row, beside row 15
-Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
+* replica row, beside row 15. Cells 0 and 1 both compare against RSL: the
+* second compare path makes the replica lead the slowest real single-trit row
+* by about 0.2 ns at tt and 0.35 ns at ss_cold, so the trim's lower codes can
+* fail with EARLY and DONE comes well before the backstop. DL1 stays a loaded
+* dummy line at the driver.
+Xreplica RSL RSL DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
 
 * column wire from the drivers to the array edge; the drawn slices hold the
 * run across the array (0.78 fF a line in each of the 16 slices)
@@ -77,8 +81,8 @@ Cwire_nbit15 NBIT15 VSS 1f
 
 
 
-* RSL carries one cell, so it gets 1/16 of a column's wire: 0.89 fF with the
-* 0.77 fF that the replica slice holds
+* RSL gets 1/16 of a column's wire from the driver, and the replica slice
+* holds its runs past cells 0 and 1
 Cwire_rsl RSL VSS 0.12f
 
 * CUT and CUT_N from the trim delay to the array; the slices hold about 8 fF
