@@ -42,7 +42,7 @@ Xcontrol CLK SRCH WRITE READ DONE LE PRE_N SE WE WEP RWP REP REN SAE CUT CUT_N V
 Xtrim FIRE LE T2 T1 T0 EARLY DONE VDD VSS trim_delay
 Xwordline_replica VDD RWP VSS RWL RSEL_REPLICA RMLPRE_N SE VDD VWL VSS wordline_driver
 Xreplica_driver PRE_N SE RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDD VSS replica_driver
-Xreplica RSL DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
+Xreplica RSL RSL DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RWL RMLPRE_N FIRE VDD VSS replica_row
 Cmlwire_replica Xreplica.ML VSS 10f
 
 * one match latch on a mismatching row, MATCH starting high, with its pin load

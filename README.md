@@ -47,7 +47,13 @@ flow. The datasheet is `doc/datasheet.rst`.
 ```
 
 `search_core` (in `spice/globalsearch.sp`) holds everything but the decoder and
-the read path, so the reduced benches can select several rows in one write.
+the read path. The reduced benches (cutoff, trimmed, margin, fills, retention
+and the model's transistor run) add the decoder, the 16 read sense amplifiers
+and the reference on their nets, with the decoder's outputs left open, and
+drive the row selects SEL15 to SEL0 from the bench through 1 kOhm. That is a
+test access the macro does not have: it lets one write reach several rows.
+The decoder itself is covered by the whole-macro benches (search and the
+trimmed bench's pattern).
 
 A search goes like this. The rising clock edge sets the run latch in
 timing_control, LE falls and every input latch (key, mask, address,
@@ -55,11 +61,13 @@ operation) holds. PRE_N rises and SE rises: each column pulls one line of its
 pair low (BIT for key 0, NBIT for key 1, neither for X) and its keeper holds
 the other. A row that mismatches in a trit discharges its match line into the
 pulled line, and its sense stage raises MISS. The replica row does the same
-with the slowest single-trit mismatch, raises FIRE, and after the trim delay
-DONE rises. CUT falls, every match line is isolated, SE falls and the match
-latches capture. The run then ends: PRE_N falls, every line and match line is
-precharged, LE rises, and RWP rewrites the replica for the next cycle. A write
-drives the lines to the data with WE and pulses the addressed wordline (WEP);
+with two compare paths on its search line RSL, so it falls a little ahead of
+the slowest real single-trit row, raises FIRE, and after the trim delay DONE
+rises. CUT falls, every match line is isolated, SE falls and the keepers turn
+off. About 0.2 ns later, once the match latches have captured, PRE_N falls:
+every line and match line is precharged and LE rises. A write drives the lines
+to the data with WE and pulses the addressed wordline (WEP), and then rewrites
+the replica (RWP), so the replica is never older than a refreshed row;
 a read turns on the row's read pull-down (REP), waits, and strobes the sense
 amplifiers (SAE).
 
