@@ -10,6 +10,8 @@ from dataclasses import dataclass, fields
 BOLTZMANN = 1.380649e-23
 CODES = 8
 DEFAULT_CODE = 4
+# cells 0 and 1 of the replica both compare against RSL
+REPLICA_PATHS = 2
 
 # kit mismatch of sg13_lv_nmos: threshold in V um and current factor in um, over sqrt(W L)
 VTH_MISMATCH_V_UM = 0.0039
@@ -90,7 +92,7 @@ def compare_current(p, line_v):
 
 
 def replica_fall(p):
-    return match_line_fall(p.match_line_f, p.vdd, p.trip_v, p.compare_a)
+    return match_line_fall(p.match_line_f, p.vdd, p.trip_v, REPLICA_PATHS * p.compare_a)
 
 
 def single_trit_fall(p):

@@ -31,9 +31,10 @@ def example(corner="tt"):
 
 class Discharge(unittest.TestCase):
     def test_known_fall(self):
-        # 40 fF from 1.2 V to 0.75 V at 30 uA: 600 ps
+        # 40 fF from 1.2 V to 0.75 V at 30 uA: 600 ps, and 300 ps through the
+        # replica's two compare paths
         self.assertAlmostEqual(search.match_line_fall(40e-15, 1.2, 0.75, 30e-6) / PS, 600.0, places=6)
-        self.assertAlmostEqual(search.replica_fall(example()) / PS, 600.0, places=6)
+        self.assertAlmostEqual(search.replica_fall(example()) / PS, 300.0, places=6)
 
     def test_higher_line_is_slower(self):
         p = example()
@@ -41,7 +42,7 @@ class Discharge(unittest.TestCase):
         self.assertAlmostEqual(search.compare_current(p, 0.25) / 1e-6, 20.0, places=6)
         self.assertAlmostEqual(search.single_trit_fall(p) / PS, 900.0, places=6)
         lower = replace(p, single_line_v=0.15)
-        self.assertLess(search.single_trit_fall(lower), search.replica_fall(p))
+        self.assertLess(search.single_trit_fall(lower), search.single_trit_fall(p))
 
     def test_bad_inputs(self):
         with self.assertRaises(ValueError):
@@ -52,9 +53,9 @@ class Discharge(unittest.TestCase):
 
 class Delay(unittest.TestCase):
     def test_sum_of_stages(self):
-        # 300 line + 600 fall + 300 sense + 500 trim + 100 cut + 240 latch
-        self.assertAlmostEqual(search.search_delay(example(), 4) / PS, 2040.0, places=6)
-        self.assertAlmostEqual(search.search_delay(example(), 7) / PS, 2115.0, places=6)
+        # 300 line + 300 replica fall + 300 sense + 500 trim + 100 cut + 240 latch
+        self.assertAlmostEqual(search.search_delay(example(), 4) / PS, 1740.0, places=6)
+        self.assertAlmostEqual(search.search_delay(example(), 7) / PS, 1815.0, places=6)
 
     def test_trim_and_guard(self):
         p = example()
@@ -68,10 +69,10 @@ class Delay(unittest.TestCase):
 class Margin(unittest.TestCase):
     def test_known_margin(self):
         p = example()
-        # cut early edge 300+600+300+500+60 = 1760, single crossing 300+900 = 1200
-        self.assertAlmostEqual(search.margin(p, 4) / PS, 560.0, places=6)
-        self.assertAlmostEqual(search.margin(p, 4, offset_s=100 * PS) / PS, 460.0, places=6)
-        self.assertAlmostEqual(search.margin(p, 4, early=True) / PS, 560.0 - 160 + 80 * 4 / 7, places=6)
+        # cut early edge 300+300+300+500+60 = 1460, single crossing 300+900 = 1200
+        self.assertAlmostEqual(search.margin(p, 4) / PS, 260.0, places=6)
+        self.assertAlmostEqual(search.margin(p, 4, offset_s=100 * PS) / PS, 160.0, places=6)
+        self.assertAlmostEqual(search.margin(p, 4, early=True) / PS, 260.0 - 160 + 80 * 4 / 7, places=6)
 
     def test_spread_grows_with_slope(self):
         p = example()
@@ -83,11 +84,11 @@ class Margin(unittest.TestCase):
         p = example()
         self.assertEqual(search.map_text(search.trim_map(p)), "PPPPPPPP")
         # a slow single-trit line closes the low codes
-        slow = replace(p, single_line_v=0.28)
+        slow = replace(p, single_line_v=0.26)
         self.assertEqual(search.map_text(search.trim_map(slow)), "...PPPPP")
         # an early droop closes the high codes
-        # the late edge at code 3 is at 1775 ps, the window top at 1790 ps
-        drooping = replace(p, droop_s=1.49 * NS)
+        # the late edge at code 3 is at 1475 ps, the window top at 1490 ps
+        drooping = replace(p, droop_s=1.19 * NS)
         self.assertEqual(search.map_text(search.trim_map(drooping)), "PPPP....")
 
 
@@ -108,8 +109,8 @@ class Energy(unittest.TestCase):
     def test_known_energy(self):
         p = example()
         # one row, one trit: 525 uA held in series with 30 uA pulled, from the
-        # fall at 900 ps to DONE at 1700 ps, at 1.2 V
-        expected = 1 / (1 / 525e-6 + 1 / 30e-6) * (1700 - 900) * PS * 1.2
+        # fall at 900 ps to DONE at 1400 ps, at 1.2 V
+        expected = 1 / (1 / 525e-6 + 1 / 30e-6) * (1400 - 900) * PS * 1.2
         self.assertAlmostEqual(search.keeper_energy(p, [1]) / expected, 1.0, places=6)
         self.assertEqual(search.keeper_energy(p, [0, 16]), 0.0)
         # eight trits: 280 uA held against 240 uA pulled
