@@ -144,14 +144,15 @@ trit discharges its match line into the pulled line, and its sense stage
 raises MISS while the match line is still above the knee, where no compare
 device of a matching cell conducts.
 
-The replica row does the same with the slowest single-trit mismatch. It sits
-on its own search line RSL, whose driver is a 1/16 copy of a column driver, so
-its one discharging match line lifts RSL as 16 rows lift a real line. When it
-fires, the trim delay adds the margin and raises DONE. CUT falls and CUT_N
-rises, every match line is cut off from its sense node, SE falls and the match
-latches capture. The run then ends: PRE_N falls, every line and match line is
-precharged, LE rises, and the replica wordline RWP rewrites the replica for
-the next cycle.
+The replica row does the same with a single-trit mismatch. It sits on its
+own search line RSL, whose pull-down is a 1/16 copy of a column's, and two of
+its cells compare against RSL, so it falls a little ahead of the slowest real
+single-trit row. When it fires, the trim delay adds the margin and raises
+DONE. CUT falls and CUT_N rises, every match line is cut off from its sense
+node, and SE falls, which turns the keepers off. About 0.2 ns later, once the
+match latches have captured, PRE_N falls: every line and match line is
+precharged and LE rises. The control also has a fixed backstop that ends the
+evaluate phase if FIRE never comes.
 
 Three figures describe a search. Their limits are in the table under
 `Figures`_, and the benches measure them as follows:
@@ -191,8 +192,10 @@ A write drives BIT and NBIT of every column to the data through the write
 stage (WE) and raises the addressed wordline to VWL (WEP). The rows that are
 not written bridge the driven lines through their conducting compare devices,
 and the write stage is sized to hold the lines near their rails against that
-current. The written row's match line floats. The wordline falls before the
-lines are released or precharged.
+current. The written row's match line floats. When the write pulse ends, the
+replica wordline RWP rewrites the replica, so the replica is never older than
+a row that the system has refreshed. Searches do not rewrite it. Both
+wordlines fall before the lines are released or precharged.
 
 Read and refresh
 ----------------

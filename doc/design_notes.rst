@@ -520,4 +520,97 @@ Cycle overrun at ss and 85 C on the drawn slices
    The trace at 85 C (cutoff deck at the default code) shows the first
    search's DONE 4.3 ns after the edge and SE falling 0.3 ns later, so the
    precharge starts only 0.1 ns after the next edge and that search begins
-   before its lines are precharged. Not repaired; it is listed.
+   before its lines are precharged. "Search at ss and 1.08 V under
+   mismatch" below gives the repair.
+
+Search at ss and 1.08 V under mismatch
+--------------------------------------
+
+These notes come from the fills bench (the window fills written and
+searched back to back at ss, 1.08 V, 0 C with VWL at 2.75 V, 20 fixed-seed
+mismatch samples, each trimmed at the production condition) and from
+``signoff sim`` runs of the cutoff, column, row, control and trim benches.
+
+Wrong match outputs at ss, 1.08 V, 0 C under mismatch
+   On commit c9d6cd1 the fills bench gave 1 wrong output in 20 samples: in
+   sample 20 a single-trit row of the column search read as a match. Its
+   cut-off came 90 ps before its sense node passed its own (mismatch-moved)
+   threshold, its MISS settled only 23 ps before the match latches closed,
+   and 8 of the 20 samples let a full-match line fall to 0.63 V before the
+   cut-off. The search ended about 4.5 ns after its edge, so FIRE was still
+   high at the next edge and the control's backstop, not DONE, cut off the
+   next search. With LE open for only 0.8 ns, a changed key trit did not
+   get into the column driver's input latch either: the pass gate fought a
+   hold inverter that stayed on while LE was high, and the hold inverter's
+   gate also drove the BIT pull-down's gate through the select pass gates,
+   where BIT's precharge coupled it up to 1.36 V.
+
+Input latch
+   The key and mask latches now hold through clocked inverters that are off
+   while LE is high, and only buffered copies of the latch drive the line
+   logic. The column bench has a case in which D changes through 1 kOhm
+   while LE is low and LE then opens: the latch settles in 113 ps at
+   ss_cold, against 616 ps before, with no error.
+
+One stiff pull-down a line
+   Each line now has one 12u pull-down for both the search and the write
+   low, whose gate takes SE or WE with the decode through NAND gates. At
+   10u it measured 86 Ohm at ss_cold, which lets the column-case line sit
+   at about 83 mV against about 0.97 mA, so it is 12u (73 Ohm, 69 mV). An
+   AOI21 first released the pull-down through two series PMOS devices and
+   left it on 150 to 250 ps after SE fell, so the gate is now two NANDs into
+   a third. The stiffer low side raised the bridge current of a write to
+   0.97 mA at fs_hot, and the 12u write-up device then sagged 181 mV, so it
+   is 18u (119 mV). The keepers' gate pull-ups went from 0.4u to 1.8u, and
+   the keepers are off 97 ps after SE falls at ss_cold (298 ps before).
+   The cutoff bench at ss_cold gives 848 ps from the pulled line to the
+   column case's crossing, against 1.75 ns before.
+
+End of the run from the cut-off
+   PRE_N now falls from CUT_N through one stage into its gate, not through
+   the run latch, so it follows the cut-off by 227 ps at tt and 355 ps at
+   ss_cold (476 and 740 ps before). Each kind of cycle clears the run latch
+   with its own stop device. FIRE resets when SE falls, so DONE is a pulse,
+   and CUT then holds itself low through a device on CUT_N and SE takes a
+   NOR of DONE and CUT_N. Without that, CUT and SE turned back on when DONE
+   fell. Only the backstop's timer runs in a search. The replica is
+   rewritten in write cycles only, after the write pulse, and WE and PRE_N
+   fall together once both wordlines are low. A first cut started the
+   replica pulse before WEP had fallen (245 ps of overlap), and another
+   left the replica wordline short of VDD/2. With a 5.3u backstop MIM the
+   run latch's reset was still active at the next edge at ss and 85 C, so
+   it is 4.8u.
+
+Regenerative sense stage not adopted
+   A feedback pull-down from DETECT to the sense node, off during the
+   precharge, was drawn and passed DRC and LVS, but raised MISS later than
+   the plain stage (263 against 245 ps at tt, 513 against 482 ps at
+   ss_cold): DETECT reaches the feedback device's threshold only about
+   130 ps after the crossing, and the extra load slows the first stage.
+   With a match line held 30 mV below the trip point at ss_cold, neither
+   stage raised MISS in 1.9 ns: both halves of the cut-off gate are near
+   their threshold there, and the first stage's gate-drain coupling pushes
+   the isolated node back up. The sense stage is unchanged, and a single-
+   trit row is instead cut off well past its own threshold.
+
+Replica lead
+   With the new drivers and control the replica fired with the column case,
+   so DONE at code 100 came 2.81 ns after the edge at ss_cold, 0.2 ns before
+   the backstop (3.0 ns). Cells 0 and 1 of the replica now both compare
+   against RSL. The second compare path makes the replica lead, and the
+   cutoff bench at the default code gives a margin of 673 ps at tt and
+   935 ps at ss_cold (859 and 1298 ps with one path), with DONE 0.56 ns
+   before the backstop at ss_cold. The model's replica fall now counts the
+   two paths. Without that it put the search delay at sf_cold 21.7% above
+   the transistors (0.9% with it).
+
+The fills bench after the repair
+   On commit 36b200e the fills bench (``signoff sim`` of its row, 20
+   samples at ss, 1.08 V, 0 C and VWL 2.75 V) gives no wrong output. Every
+   sample is trimmed to code 100 at the production condition, where every
+   code passes. The cut-off margin is 545 ps or more against the nominal
+   trip point and 84 ps or more against each single-trit row's own
+   threshold, every MISS settles at least 282 ps before the match latches
+   close, and the full-match lines stay at 0.989 V or above. The trimmed
+   bench at ss, 1.08 V and 85 C (same commit) searches and reads back
+   without error, with a search delay of 3.09 ns.

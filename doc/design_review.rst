@@ -292,6 +292,28 @@ corner is named.
      - 0 errors at tt, ss_cold, sf_cold and ff_hot. The whole pattern with
        1 ns and 4 ns high times at ss_cold is not run yet.
 
+Search at ss under mismatch
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 15 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - M1
+     - Fills at ss_cold, VWL 2.75 V, mismatch: a late run end leaves a
+       key trit untaken and a single-trit row matching.
+     - high
+     - Clocked latch hold, PRE_N from the cut-off, stiff pull-downs,
+       leading replica.
+     - ``fills_errors_mismatch``
+     - 0 wrong in 20 samples.
+
 Corner crossings
 ----------------
 
@@ -346,8 +368,9 @@ project, with its first lines saying that it is a deliberate test bug.
    * - ``tests/faults/swapped_keeper_gates.patch``
      - The column driver's keeper gates swapped between BIT and NBIT, so
        each keeper holds the line that should fall.
-     - ``window_errors_default`` (cutoff bench at tt): 31 wrong outputs in
-       a run of the patched copy by hand.
+     - ``window_errors_default`` (cutoff bench at tt): 1 wrong output, and
+       a full-match line at 0.07 V, in a ``signoff sim`` run of a copy of
+       commit 36b200e with the patch applied.
    * - ``tests/faults/missing_detect_via.patch``
      - The via from DETECT to the second sense inverter left out of the
        slice script.

@@ -216,11 +216,11 @@ Python 3.11 with NumPy. `signoff` runs KLayout and netgen for DRC and LVS.
 ## Device counts and CPU time
 
 Counted from the leaf netlists that `make` builds (subcircuits expanded,
-sources and capacitors left out): search_core holds 2,773 MOS devices and the
-whole macro 3,392, of which the 272 cells are 1,088. Per block: tcam_cell 4,
-match_sense 10, match_latch 10, column_driver 48, replica_driver 37,
+sources and capacitors left out): search_core holds 3,404 MOS devices and the
+whole macro 4,023, of which the 272 cells are 1,088. Per block: tcam_cell 4,
+match_sense 10, match_latch 10, column_driver 86, replica_driver 42,
 wordline_driver 20, row_decoder 106, sense_amp 32, sense_reference 1,
-trim_delay 39, timing_control 171.
+trim_delay 41, timing_control 187.
 
 The search_core decks run trapezoidal steps at a 100 ps bound and the
 whole-macro decks Gear at a 75 ps bound, both with KLU and a charge tolerance
