@@ -347,6 +347,14 @@ delay of 305 ps at tt, 491 ps at ss_cold and 213 ps at ff_hot. The sense
 amplifier decides about 55 mV above VREF at ff and 25 mV below it at ss,
 well inside the read margins.
 
+The blocks changed for the search at ss under mismatch (column_driver,
+replica_driver, timing_control and trim_delay) were run again at both
+crossings with ``signoff sim`` on commit 0119604: the column, control and trim
+benches reported no errors. The key latch settles in 73 ps at the ss crossing
+and 74 ps at the ff crossing, a driven high line sags at most 95 mV, PRE_N
+falls 288 and 299 ps after DONE, and the trim delay's fixed part is 191 and
+208 ps over the guard.
+
 At ss_cold itself the control bench failed once on commit c8badec: PRE_N
 rose to 0.543 V in the idle cycle that follows a backstop search, because
 the operation latches opened only 0.49 ns before the next edge. The design
