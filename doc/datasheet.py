@@ -36,7 +36,7 @@ VIEWS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracte
          "configured": "RTL"}
 # Benches that simulate the whole core: their slices are the drawn, extracted ones and signoff
 # calls such a mixed netlist a schematic.
-DRAWN_SLICE_BENCHES = {"search", "read", "cutoff", "trimmed", "margin", "retention"}
+DRAWN_SLICE_BENCHES = {"search", "read", "cutoff", "trimmed", "margin", "fills", "retention"}
 LOGIC_VIEWS = {"logic": "RTL", "flow": "routed"}
 
 
@@ -81,6 +81,15 @@ def load_config(name):
     if not rows or not corners:
         raise Missing(f"{config}: no [[spec]] row or no corner")
     return rows, corners
+
+
+def corner_vwl(corner):
+    """The wordline rail of a corner of the locked limits, as the table writes it."""
+    limits = tomllib.loads(need(ROOT / "signoff" / "globalsearch.limits.toml").read_text())
+    for entry in limits.get("corner", []):
+        if entry["name"] == corner:
+            return f"{entry['params']['vwl']:.2f}"
+    raise Missing(f"globalsearch.limits.toml: no corner {corner}")
 
 
 def load_table(run):
@@ -231,6 +240,8 @@ def table_rows(run, name, rows, corners, table, values, items, notes, pending):
         if stretch:
             status += " (stretch)" if "stretch" not in status else ""
         runs = f"{bench}, {row['samples']} samples" if "samples" in row else bench
+        if "samples" in row and where and "vwl=" not in where:
+            where = where.replace(" sample", f" vwl={corner_vwl(where.split()[0])} sample", 1)
         lines.append([row["name"], limit_text(row), figure, where, view, runs, status])
     return lines
 

@@ -73,31 +73,38 @@ amplifiers (SAE).
 
 ## Results
 
-From `.ci/run` in a fresh clone of commit b6ba38a (with `../shared` beside it
+From `.ci/run` in a fresh clone of commit 55ddac1 (with `../shared` beside it
 and an empty HOME), at tt (1.20 V, 27 C, VWL 2.50 V) unless a corner is named.
 "Extracted slices" means that the match rows and the replica row are the
 capacitance-only extraction of the drawn slices and every other block is its
 schematic with estimated wire loads. `signoff sim signoff/globalsearch.toml
 BENCH --corner CORNER` repeats a bench. The datasheet (`doc/datasheet.rst`)
-gives the same rows from the same run.
+gives the same rows from the same run. The mismatch rows run 20 fixed-seed
+samples, the margin bench at tt with VWL at 2.50 V and the fills bench at
+ss_cold (ss, 1.08 V, 0 C) with VWL at 2.75 V, each sample trimmed at the
+production condition first.
 
 | Row | Limit | Figure | Bench | View | Status |
 |---|---|---|---|---|---|
 | search_default | 0 wrong outputs | 0 | search, tt | extracted slices | met |
-| margin_default | at least 150 ps | 829 ps | cutoff, tt | extracted slices | met |
-| match_level_default (own row) | at least 0.8 V | 1.13 V | cutoff, tt | extracted slices | met |
+| margin_default | at least 150 ps | 673 ps | cutoff, tt | extracted slices | met |
+| match_level_default (own row) | at least 0.8 V | 1.12 V | cutoff, tt | extracted slices | met |
 | window_errors_default (own row) | 0 wrong outputs | 0 | cutoff, tt | extracted slices | met |
-| search_trimmed | 0 wrong outputs | 0 at every corner | trimmed | extracted slices | met |
-| readback_trimmed | 0 wrong trits | 0 at every corner | trimmed | extracted slices | met |
-| margin_trimmed | at least 150 ps | 664 ps (ff_hot) to 1437 ps (ss_cold) | trimmed | extracted slices | met |
-| match_level_trimmed | at least 0.8 V | 0.89 V lowest (ss_cold) | trimmed | extracted slices | met |
-| margin_mismatch | at least 150 ps | 583 ps lowest of 20 samples | margin | extracted slices | met |
-| match_level_mismatch | at least 0.8 V | 1.13 V lowest of 20 samples | margin | extracted slices | met |
-| retention (1 us, ff_hot) | at least 0 ps | 933 ps | retention, ff_hot | extracted slices | met |
-| retention_stretch (5 us, ff_hot) | at least 0 ps | 906 ps | retention, ff_hot | extracted slices | met |
-| energy | at most 3.5 pJ | 8.80 pJ | search, tt | extracted slices | missed, listed |
-| search_delay (ss_cold) | at most 3.0 ns | 4.45 ns at 0 C, 4.80 ns at 85 C | trimmed | extracted slices | missed, listed |
-| model_delay | at most 15% | 11.5% worst (sf_cold), 0.9 to 10.9% elsewhere | model | model against extracted slices | met |
+| search_trimmed | 0 wrong outputs | 0 at every corner and at ss_cold, 85 C | trimmed | extracted slices | met |
+| readback_trimmed | 0 wrong trits | 0 at every corner and at ss_cold, 85 C | trimmed | extracted slices | met |
+| search_trimmed_hot (ss, 1.08 V, 85 C) | 0 wrong outputs | 0 | trimmed | extracted slices | met |
+| readback_trimmed_hot (ss, 1.08 V, 85 C) | 0 wrong trits | 0 | trimmed | extracted slices | met |
+| margin_trimmed | at least 150 ps | 543 ps (ff_hot) to 963 ps (sf_cold) | trimmed | extracted slices | met |
+| match_level_trimmed | at least 0.8 V | 0.99 V lowest (ss_cold) | trimmed | extracted slices | met |
+| margin_mismatch (tt, VWL 2.50 V) | at least 150 ps | 573 ps lowest of 20 samples | margin | extracted slices | met |
+| match_level_mismatch (tt, VWL 2.50 V) | at least 0.8 V | 1.12 V lowest of 20 samples | margin | extracted slices | met |
+| fills_errors_mismatch (ss_cold, VWL 2.75 V, own row) | 0 wrong outputs | 0 in 20 samples | fills | extracted slices | met |
+| retention (1 us, ff_hot) | at least 0 ps | 547 ps | retention, ff_hot | extracted slices | met |
+| retention_stretch (5 us, ff_hot) | at least 0 ps | 540 ps | retention, ff_hot | extracted slices | met |
+| energy | at most 3.5 pJ | 8.60 pJ | search, tt | extracted slices | missed, listed |
+| search_delay (ss_cold, 0 C) | at most 3.0 ns | 3.04 ns | trimmed | extracted slices | missed, listed |
+| search_delay_hot (ss, 1.08 V, 85 C) | at most 3.0 ns | 3.09 ns | trimmed | extracted slices | missed, listed |
+| model_delay | at most 15% | 5.9% worst (fs_hot), 0.3% lowest | model | model against extracted slices | met |
 | logic_bench | 0 failures | 0 | logic | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL | met |
 | flow_violations | 0 | 0 | flow | routed | met |
@@ -107,40 +114,43 @@ gives the same rows from the same run.
 | replica_stored_high (replica_row, own row) | at least 0.8 V | 1.00 V lowest (ss_cold) | row on the extracted slice | extracted | met |
 | slice area (each slice, own row) | at most 640 um2 | 602.6 um2 | layout | layout | met |
 
-The trimmed bench picks code 100 at every corner, where every code passes, so
-the passing run touches both ends of the code range. It takes 2.38 ns from the
-clock edge to the last settled MATCH output at tt, 1.68 ns at ff_hot, 2.05 ns
-at fs_hot, 3.38 ns at sf_cold and 4.45 ns at ss_cold. At ss, 1.08 V and 85 C,
-the condition of the search-delay row, the search overruns its cycle and 84
-outputs are wrong (listed in `signoff/pending` and in the design notes). The
-search bench also reads every row back and refreshes row 7, all right.
+In the fills bench every sample is trimmed to code 100. Its cut-off comes at
+least 545 ps after the slowest single-trit row crosses the nominal trip point
+and 84 ps after it passes its own threshold, every MISS settles at least
+282 ps before the match latches close, and no full-match line falls below
+0.989 V. The stretch rows (search delay at most 2.0 ns at 0 and 85 C)
+are missed by the same figures as the search delay rows.
 
-Energy per search at tt, by block group (search bench in the sign-off run of
-commit c9cb8ac, 8.78 pJ in all against 8.80 pJ in the CI run; each group on
-its own copy of VDD; the keepers and the line precharge are the channel charge
-of those devices inside the column drivers):
+The trimmed bench picks code 100 at every corner, where every code passes, so
+the passing run touches both ends of the code range. It takes 1.82 ns from the
+clock edge to the last settled MATCH output at tt, 1.36 ns at ff_hot, 1.65 ns
+at fs_hot, 2.52 ns at sf_cold, 3.04 ns at ss_cold and 3.09 ns at ss,
+1.08 V and 85 C. The search bench also reads every row back and refreshes
+row 7, all right.
+
+Energy per search at tt, by block group (search bench of the same run; each
+group on its own copy of VDD; the keepers and the line precharge are the
+channel charge of those devices inside the column drivers):
 
 | Part | pJ |
 |---|---|
-| keepers, up to the end of the evaluate phase | 3.12 |
-| line precharge | 0.73 |
-| rest of the column drivers | 0.51 |
-| control | 2.13 |
-| match sense and match-line precharge (array) | 0.95 |
-| wordline rail VWL (replica rewrite) | 0.66 |
-| trim delay | 0.27 |
-| match latches and MATCH loads | 0.17 |
-| replica driver | 0.15 |
-| wordline drivers on VDD | 0.07 |
-| total | 8.78 |
+| keepers | 2.50 |
+| line precharge | 1.10 |
+| rest of the column drivers | 1.36 |
+| control | 1.90 |
+| match sense and match-line precharge (array) | 1.05 |
+| trim delay | 0.28 |
+| replica driver | 0.23 |
+| match latches and MATCH loads | 0.18 |
+| decoder, wordline drivers, read path and wordline rail VWL | 0.00 |
+| total | 8.60 |
 
-The keepers dominate. Their current is set by the mismatching rows and flows
-until DONE, which on the drawn slices comes later than on the schematic,
-because every match line carries 22 fF of wire. The row is listed in
-`signoff/pending`, with every other row that is not met yet.
+The keepers and the line precharge dominate. The keepers' current is set by
+the mismatching rows and flows until DONE. The wordline rail draws almost
+nothing in a search, since only writes rewrite the replica. The row is listed
+in `signoff/pending`, with every other row that is not met yet.
 
-The slice rows are from the same CI run. Its two slice configurations passed
-whole (SIGNOFF PASS).
+The slice rows are from the same CI run, and both slice configurations passed whole (SIGNOFF PASS).
 
 ## Drawn slices
 
@@ -225,29 +235,28 @@ trim_delay 41, timing_control 187.
 The search_core decks run trapezoidal steps at a 100 ps bound and the
 whole-macro decks Gear at a 75 ps bound, both with KLU and a charge tolerance
 of 1e-13 (design notes, "Step bound and integration method"). A search_core
-cycle on the drawn slices then costs 7 to 9 s of CPU (cutoff bench at tt). Time of each bench
-in the fresh-clone CI run of commit b6ba38a, from the first to the last file
-of each run folder (one ngspice process a run, 8 runs at once on 8 cores):
+cycle on the drawn slices then costs 8 to 15 s of CPU. Time of each bench in
+the fresh-clone CI run of commit 55ddac1, from the first to the last file of
+each run folder (one ngspice process a run, 8 runs at once on 8 cores):
 
 | Bench | Runs | Cycles each | Time |
 |---|---|---|---|
-| margin (trim search, 20 mismatch samples) | 20 | 38 | 107.5 min, 5.7 min the longest |
-| trimmed (trim search, window at the corner, whole pattern) | 7 | 38 + 10 + 52 | 111.6 min, 17.1 min the longest |
-| search (whole pattern, default code) | 1 | 52 | 8.9 min |
-| model (block runs and the reduced deck) | 5 | | 5.4 min |
-| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 2.5 min |
-| flow (OpenROAD, trim search logic) | 1 | | 1.9 min |
-| cutoff | 1 | 9 | 1.2 min |
+| fills (trim search, then the fills back to back, 20 mismatch samples) | 20 | 38 + 14 | 256.1 min, 14.0 min the longest |
+| margin (trim search, 20 mismatch samples) | 20 | 38 | 200.8 min, 11.2 min the longest |
+| trimmed (trim search, window at the corner, whole pattern) | 6 | 38 + 10 + 52 | 146.5 min, 25.3 min the longest |
+| search (whole pattern, default code) | 1 | 52 | 12.5 min |
+| model (block runs and the reduced deck) | 5 | | 9.6 min |
+| retention (two holds of 1 and 4 us) | 1 | 6 and the holds | 4.4 min |
+| cutoff | 1 | 9 | 2.2 min |
+| flow (OpenROAD, trim search logic) | 1 | | 2.2 min |
 | logic (Icarus) | 1 | | under 0.1 min |
 
-The trimmed bench runs at every corner and again at ss_cold at 0 and 85 C for
-search_delay, so ss_cold at 0 C runs twice.
-
-`.ci/run` in that fresh clone (commit b6ba38a, `../shared` beside it, empty
-HOME) took 42 min 24 s wall and 246.1 CPU-min (user and system time) on 8
-cores, over the 200 CPU-min budget (listed in `signoff/pending`). It ended
-with exit status 0: 61 unit tests passed, SIGNOFF OPEN for the macro (every
-failing row and the one uncaught planted fault listed in `signoff/pending`)
-and SIGNOFF PASS for both slices. The commit after it adds the datasheet's
-generated table and plots from that run and updates this file, the pending
-list's figures and the design notes; it was not run through `.ci/run`.
+`.ci/run` in that fresh clone (commit 55ddac1, `../shared` beside it, empty
+HOME) took 88 min 55 s wall on 8 cores and about 640 CPU-min by the sum of the
+run folders above, against 30 min and 160 CPU-min (listed in
+`signoff/pending`). It ended with exit status 0: the 66 unit tests passed,
+SIGNOFF OPEN for the macro (the search delay rows, the energy row and the one
+uncaught planted fault, each listed in `signoff/pending`) and SIGNOFF PASS for
+both slices. The commit after it adds the datasheet's generated table and
+plots from that run and updates this file and the pending list's CPU figure;
+it was not run through `.ci/run`.
