@@ -63,19 +63,20 @@ def load_report(run):
 
 
 def load_config(name):
-    """Every [[spec]] row and corner name of the configuration, those of its
-    included files first."""
+    """Every [[spec]] row of the configuration and its corners by name, those
+    of its included files first."""
     config = need(ROOT / "signoff" / f"{name}.toml")
 
     def read(path):
         data = tomllib.loads(need(path).read_text())
         include = data.get("include", [])
-        rows, corners = [], []
+        rows, corners = [], {}
         for part in [include] if isinstance(include, str) else include:
             more_rows, more_corners = read(ROOT / part)
             rows += more_rows
-            corners += more_corners
-        return rows + data.get("spec", []), corners + [corner["name"] for corner in data.get("corner", [])]
+            corners.update(more_corners)
+        corners.update((corner["name"], corner) for corner in data.get("corner", []))
+        return rows + data.get("spec", []), corners
 
     rows, corners = read(config)
     if not rows or not corners:
@@ -83,13 +84,11 @@ def load_config(name):
     return rows, corners
 
 
-def corner_vwl(corner):
-    """The wordline rail of a corner of the locked limits, as the table writes it."""
-    limits = tomllib.loads(need(ROOT / "signoff" / "globalsearch.limits.toml").read_text())
-    for entry in limits.get("corner", []):
-        if entry["name"] == corner:
-            return f"{entry['params']['vwl']:.2f}"
-    raise Missing(f"globalsearch.limits.toml: no corner {corner}")
+def corner_vwl(corners, corner):
+    """The wordline rail of a corner, as the table writes it."""
+    if corner not in corners or "vwl" not in corners[corner].get("params", {}):
+        raise Missing(f"configuration: no wordline rail at corner {corner}")
+    return f"{corners[corner]['params']['vwl']:.2f}"
 
 
 def load_table(run):
@@ -241,7 +240,7 @@ def table_rows(run, name, rows, corners, table, values, items, notes, pending):
             status += " (stretch)" if "stretch" not in status else ""
         runs = f"{bench}, {row['samples']} samples" if "samples" in row else bench
         if "samples" in row and where and "vwl=" not in where:
-            where = where.replace(" sample", f" vwl={corner_vwl(where.split()[0])} sample", 1)
+            where = where.replace(" sample", f" vwl={corner_vwl(corners, where.split()[0])} sample", 1)
         lines.append([row["name"], limit_text(row), figure, where, view, runs, status])
     return lines
 
